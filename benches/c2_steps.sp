@@ -31,10 +31,10 @@ Rphr phr_src phi_r_l 1k
 Rclamp clamp_src clamp_l 1k
 Rrst rst_src rst 1k
 Rtx tx_src tx 1k
-Xp1 phi_1_l phi_1_lb slot_phase first=1 last=13 level={vddl} edge=0.5n
-Xp1d phi_1d_l phi_1d_lb slot_phase first=1 last=14 level={vddl} edge=0.5n
-Xp2 phi_2_l phi_2_lb slot_phase first=17 last=29 level={vddl} edge=0.5n
-Xp2d phi_2d_l phi_2d_lb slot_phase first=17 last=30 level={vddl} edge=0.5n
+Xp1 phi_1_l slot_phase_single first=1 last=13 level={vddl} edge=0.5n
+Xp1d phi_1d_l slot_phase_single first=1 last=14 level={vddl} edge=0.5n
+Xp2 phi_2_l slot_phase_single first=17 last=29 level={vddl} edge=0.5n
+Xp2d phi_2d_l slot_phase_single first=17 last=30 level={vddl} edge=0.5n
 
 * codes change while phi_r is high, a quarter slot into each segment
 Vc0 c0_src 0 PWL(0 0 {1*segment+tslot/2} 0 {1*segment+tslot/2+edge} {vddl})
@@ -51,6 +51,10 @@ Rhr hold_rst_l 0 1k
 Rhs hold_sig_l 0 1k
 
 Xfd fd rst tx vdd fd_model electrons=800
+
+* A C2 group's plates float while both code lines are low, which Newton's zero start gives, so the
+* operating point is started from the code drivers' reset state (code 0).
+.nodeset v(xk.c2_0_b)={vdd} v(xk.c2_1_b)={vdd} v(xk.c2_2_b)={vdd} v(xk.c2_3_b)={vdd}
 
 * The FD, C1 and the hold capacitors have no DC path in the operating point: start them at their idle levels.
 .ic v(fd)={vdd-0.5} v(vh_rst)={vref_level} v(vh_sig)={vref_level} v(xk.xint.xnet.c1l)={vref_level} v(xk.xint.xnet.c1r)={vref_level}

@@ -1,25 +1,27 @@
 * Kersamp integrator core: integrator OTA, C1 sampling network and the C2 bank
 
-.subckt int_core pre out vref phi_r phi_r_b phi_1 phi_1_b phi_1d phi_1d_b phi_2 phi_2_b phi_2d phi_2d_b
+.subckt int_core pre out vref phi_r phi_1 phi_1d phi_1d_b phi_2 phi_2d
 + c2_0 c2_0_b c2_1 c2_1_b c2_2 c2_2_b c2_3 c2_3_b ib vdd vss
 Xota vref vg out ib vdd vss integrator_ota
-Xnet pre out vref vg phi_r phi_r_b phi_1 phi_1_b phi_1d phi_1d_b phi_2 phi_2_b phi_2d phi_2d_b
+Xnet pre out vref vg phi_r phi_1 phi_1d phi_1d_b phi_2 phi_2d
 + c2_0 c2_0_b c2_1 c2_1_b c2_2 c2_2_b c2_3 c2_3_b vdd vss sc_network
 .ends int_core
 
-.subckt sc_network pre out vref vg phi_r phi_r_b phi_1 phi_1_b phi_1d phi_1d_b phi_2 phi_2_b phi_2d phi_2d_b
+.subckt sc_network pre out vref vg phi_r phi_1 phi_1d phi_1d_b phi_2 phi_2d
 + c2_0 c2_0_b c2_1 c2_1_b c2_2 c2_2_b c2_3 c2_3_b vdd vss
 
 * C1 with bottom-plate sampling
 * The vg-side plate is released first (phi_1, phi_2) so that the input switch injects no signal-dependent charge.
+* Every switch whose nodes sit at vref while it conducts is a lone NMOS. Only the switches to pre and out,
+* which move with the signal, are transmission gates.
 XC1 c1r c1l cap_cmim w=18.2u l=18.2u $ unit C1 = 0.5 pF, top plate on the vg side
-Xs1 c1r vref phi_1 phi_1_b vdd vss sc_tg
+Xs1 c1r vref phi_1 vss sc_n
 Xs1d c1l pre phi_1d phi_1d_b vdd vss sc_tg
-Xs2 c1r vg phi_2 phi_2_b vdd vss sc_tg
-Xs2d c1l vref phi_2d phi_2d_b vdd vss sc_tg
+Xs2 c1r vg phi_2 vss sc_n
+Xs2d c1l vref phi_2d vss sc_n
 
-* integrator reset
-Xsr vg out phi_r phi_r_b vdd vss sc_tg
+* integrator reset, closed only while out sits at vg
+Xsr vg out phi_r vss sc_n
 
 * C2 base unit, always in
 XC2_base vg out cap_cmim w=18.2u l=18.2u $ base unit, C2 = (1 + code) C1
@@ -40,19 +42,19 @@ Cw_c1r c1r vss 5f $ estimated wire
 * One C2 group: both plates switch between the bank (vg, out) and vref
 .subckt c2_group1 vg out vref sel sel_b vdd vss
 XC_u0 ga gb cap_cmim w=18.2u l=18.2u $ unit
-Xa ga vg sel sel_b vdd vss sc_tg
+Xa ga vg sel vss sc_n
 Xb gb out sel sel_b vdd vss sc_tg
-Xpa ga vref sel_b sel vdd vss sc_tg
-Xpb gb vref sel_b sel vdd vss sc_tg
+Xpa ga vref sel_b vss sc_n
+Xpb gb vref sel_b vss sc_n
 .ends c2_group1
 
 .subckt c2_group2 vg out vref sel sel_b vdd vss
 XC_u0 ga gb cap_cmim w=18.2u l=18.2u $ unit
 XC_u1 ga gb cap_cmim w=18.2u l=18.2u $ unit
-Xa ga vg sel sel_b vdd vss sc_tg_x2
+Xa ga vg sel vss sc_n_x2
 Xb gb out sel sel_b vdd vss sc_tg_x2
-Xpa ga vref sel_b sel vdd vss sc_tg
-Xpb gb vref sel_b sel vdd vss sc_tg
+Xpa ga vref sel_b vss sc_n
+Xpb gb vref sel_b vss sc_n
 .ends c2_group2
 
 .subckt c2_group4 vg out vref sel sel_b vdd vss
@@ -60,10 +62,10 @@ XC_u0 ga gb cap_cmim w=18.2u l=18.2u $ unit
 XC_u1 ga gb cap_cmim w=18.2u l=18.2u $ unit
 XC_u2 ga gb cap_cmim w=18.2u l=18.2u $ unit
 XC_u3 ga gb cap_cmim w=18.2u l=18.2u $ unit
-Xa ga vg sel sel_b vdd vss sc_tg_x4
+Xa ga vg sel vss sc_n_x4
 Xb gb out sel sel_b vdd vss sc_tg_x4
-Xpa ga vref sel_b sel vdd vss sc_tg
-Xpb gb vref sel_b sel vdd vss sc_tg
+Xpa ga vref sel_b vss sc_n
+Xpb gb vref sel_b vss sc_n
 .ends c2_group4
 
 .subckt c2_group8 vg out vref sel sel_b vdd vss
@@ -75,13 +77,25 @@ XC_u4 ga gb cap_cmim w=18.2u l=18.2u $ unit
 XC_u5 ga gb cap_cmim w=18.2u l=18.2u $ unit
 XC_u6 ga gb cap_cmim w=18.2u l=18.2u $ unit
 XC_u7 ga gb cap_cmim w=18.2u l=18.2u $ unit
-Xa ga vg sel sel_b vdd vss sc_tg_x4
+Xa ga vg sel vss sc_n_x4
 Xb gb out sel sel_b vdd vss sc_tg_x4
-Xpa ga vref sel_b sel vdd vss sc_tg
-Xpb gb vref sel_b sel vdd vss sc_tg
+Xpa ga vref sel_b vss sc_n
+Xpb gb vref sel_b vss sc_n
 .ends c2_group8
 
 * Switches
+.subckt sc_n a b en vss
+XM_n a en b vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the TG's n, which carries most of a TG's current at vref
+.ends sc_n
+
+.subckt sc_n_x2 a b en vss
+XM_n a en b vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice sc_n for two units
+.ends sc_n_x2
+
+.subckt sc_n_x4 a b en vss
+XM_n a en b vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ four and eight units share one size, as sc_tg_x4
+.ends sc_n_x4
+
 .subckt sc_tg a b en en_b vdd vss
 XM_n a en b vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum L, about 2.4 kohm with p at 1.2 V
 XM_p a en_b b vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ keeps ron flat up to 2.5 V

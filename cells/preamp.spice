@@ -44,8 +44,11 @@ Cw_vcp vcp vss 5f $ estimated wire
 .ends preamp_ota
 
 .subckt preamp col pre vref clamp clamp_b ib vdd vss
-
 Xota vref inn pre ib vdd vss preamp_ota
+Xnet col inn pre clamp clamp_b vdd vss preamp_network
+.ends preamp
+
+.subckt preamp_network col inn pre clamp clamp_b vdd vss
 
 * gain of two
 XCin1 col inn cap_cmim w=18.2u l=18.2u $ 0.5 pF unit
@@ -59,4 +62,4 @@ XMcp inn clamp_b pre vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68
 * wiring
 Cw_inn inn vss 10f $ estimated wire
 Cw_pre pre vss 20f $ estimated wire
-.ends preamp
+.ends preamp_network

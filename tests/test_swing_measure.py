@@ -33,23 +33,38 @@ def test_half_percent_passes_and_two_percent_fails():
     assert swing_measure.swing(levels, gains, 1.5)[0] == pytest.approx(0.90)
 
 
-def test_staircase_steps_from_waveforms():
-    """Eight packets of -0.4 V, then packets of +0.4 V, at a step ratio of one eighth."""
+def staircase(started=False):
+    """Eight packets of -0.4 V, then packets of +0.4 V, at a step ratio of one eighth.
+
+    With started, phi_1d is already high at t = 0, as the bench starts it, and its first pulse reaches back to 0.
+    """
     vdd, clock, slot_time = 3.3, 500e-9 / 32, 500e-9
     time = np.arange(0, 40 * slot_time, clock / 4)
     slot = np.floor(time / slot_time + 1e-9).astype(int)
     k = np.round((time - slot * slot_time) / clock).astype(int)
     phi_1d = np.where((k >= 1) & (k <= 14), vdd, 0.0)
+    if started:
+        phi_1d[(slot == 0) & (k < 1)] = vdd
     phi_2d = np.where((k >= 17) & (k <= 30), vdd, 0.0)
     phi_r = np.where(slot < 2, vdd, 0.0)
     pre = 1.2 + np.where(slot < 10, -0.4, 0.4)
     done = np.where(k >= 20, slot, slot - 1)
     out = 1.2 + 0.125 * np.array([sum(pre[int(s) * 128 + 60] - 1.2 for s in range(2, n + 1)) for n in done])
-    table = {"time": time, "out": out, "pre": pre, "vref": np.full_like(time, 1.2), "phi_1d": phi_1d, "phi_2d": phi_2d, "phi_r": phi_r}
-    levels, gains = swing_measure.steps(table, vdd / 2)
+    return {"time": time, "out": out, "pre": pre, "vref": np.full_like(time, 1.2), "phi_1d": phi_1d, "phi_2d": phi_2d, "phi_r": phi_r}
+
+
+def test_staircase_steps_from_waveforms():
+    levels, gains = swing_measure.steps(staircase(), 3.3 / 2)
     assert np.allclose(gains, 0.125, rtol=1e-6)
     assert levels.min() == pytest.approx(1.2 - 8 * 0.05 + 0.025, abs=1e-6)
     assert len(gains) == 38
+
+
+def test_phase_high_from_the_start_adds_no_sample():
+    plain = swing_measure.steps(staircase(), 3.3 / 2)
+    started = swing_measure.steps(staircase(started=True), 3.3 / 2)
+    assert np.array_equal(plain[0], started[0])
+    assert np.array_equal(plain[1], started[1])
 
 
 def test_no_mid_scale_step_fails():
