@@ -1,12 +1,18 @@
 * Kersamp read bench body: reads through the sequencer
-* The including deck sets log2m, electrons, reads (1 or 2), tstart1 and calibrate. With two reads
-* the first is dark and the second carries the packet. With calibrate = 1 a bench transfer pulse
-* after the last read moves the packet onto the FD, so the follower's gain can be read.
+* The including deck sets log2m, electrons, reads (1 to 3), packet and calibrate. A warm-up read at
+* M = 1 comes first, because the first frame after the operating point differs from later ones.
+* Then come the reads at M = 2^log2m, and the one numbered packet carries the packet (0 for none).
+* With calibrate = 1 a bench transfer pulse after the last read moves the packet onto the FD, so
+* the follower's gain can be read.
 .include ../cells/kersamp.spice
 .include fd_model.spice
 
 .param vref_level=1.2 tclk=15.625n mval={2**log2m} tread={(5.5+mval)*1u}
-.param tstart2={reads > 1 ? tstart1+tread+2u : 1} tcal={tstart1+reads*(tread+2u)-1.5u}
+.param twarm=0.5u tstart1={twarm+7.5u}
+* a start that a deck does not use falls after the run
+.param tstart2={reads > 1 ? tstart1+tread+2u : 1} tstart3={reads > 2 ? tstart1+2*(tread+2u) : 2}
+.param tpacket={packet > 0 ? tstart1+(packet-1)*(tread+2u) : 1}
+.param tcal={tstart1+reads*(tread+2u)-1.5u}
 .param tstop={tstart1+reads*(tread+2u)-0.5u+calibrate*2u}
 
 * supplies with their decoupling, reference and bias, each through its source impedance
@@ -35,13 +41,17 @@ Aclk clk_control clk_d clock
 Vrst rst_src 0 PWL(0 0 95n 0 95.5n {vddl})
 Rrst rst_src rst_n 1k
 Crst rst_n 0 5f
-Vstart start_src 0 PWL(0 0 {tstart1} 0 {tstart1+0.5n} {vddl} {tstart1+4*tclk} {vddl} {tstart1+4*tclk+0.5n} 0
-+ {tstart2} 0 {tstart2+0.5n} {vddl} {tstart2+4*tclk} {vddl} {tstart2+4*tclk+0.5n} 0)
+Vstart start_src 0 PWL(0 0 {twarm} 0 {twarm+0.5n} {vddl} {twarm+4*tclk} {vddl} {twarm+4*tclk+0.5n} 0
++ {tstart1} 0 {tstart1+0.5n} {vddl} {tstart1+4*tclk} {vddl} {tstart1+4*tclk+0.5n} 0
++ {tstart2} 0 {tstart2+0.5n} {vddl} {tstart2+4*tclk} {vddl} {tstart2+4*tclk+0.5n} 0
++ {tstart3} 0 {tstart3+0.5n} {vddl} {tstart3+4*tclk} {vddl} {tstart3+4*tclk+0.5n} 0)
 Rstart start_src start 1k
 Cstart start 0 5f
-Vlog2 l2_src 0 {vddl*floor(log2m/4)}
-Vlog1 l1_src 0 {vddl*(floor(log2m/2)-2*floor(log2m/4))}
-Vlog0 l0_src 0 {vddl*(log2m-2*floor(log2m/2))}
+* log2_m is 0 for the warm-up read and is taken by the sequencer at each start
+.param tlog={twarm+1u}
+Vlog2 l2_src 0 PWL(0 0 {tlog} 0 {tlog+0.5n} {vddl*floor(log2m/4)})
+Vlog1 l1_src 0 PWL(0 0 {tlog} 0 {tlog+0.5n} {vddl*(floor(log2m/2)-2*floor(log2m/4))})
+Vlog0 l0_src 0 PWL(0 0 {tlog} 0 {tlog+0.5n} {vddl*(log2m-2*floor(log2m/2))})
 Rlog2 l2_src log2m_2 1k
 Rlog1 l1_src log2m_1 1k
 Rlog0 l0_src log2m_0 1k
@@ -85,9 +95,9 @@ R1 in out 1k
 C1 out 0 50f
 .ends logic_wire
 
-* pixel model: the first read is dark, the transfer of the second carries the packet
+* pixel model: only the transfer of the packet read moves charge
 Vcal cal 0 PWL(0 0 {tcal} 0 {tcal+0.5n} {vddl*calibrate} {tcal+1u} {vddl*calibrate} {tcal+1u+0.5n} 0)
-Btx tx 0 V = max(v(row_tx) * (time > {tstart2} ? 1 : 0), v(cal))
+Btx tx 0 V = max(v(row_tx) * (time > {tpacket} ? 1 : 0), v(cal))
 Xfd fd row_rst tx vdd fd_model electrons={electrons}
 
 Xk fd sel vref ibias vh_rst vh_sig clamp_l phi_r_l phi_1_l phi_1d_l phi_2_l phi_2d_l hold_rst_l hold_sig_l
@@ -97,13 +107,18 @@ Xk fd sel vref ibias vh_rst vh_sig clamp_l phi_r_l phi_1_l phi_1d_l phi_2_l phi_
 Cadc_rst vh_rst 0 50f
 Cadc_sig vh_sig 0 50f
 
+* A C2 group's plates float while both code lines are low, which Newton's zero start gives, so the
+* operating point is started from the code drivers' reset state (code 0).
+.nodeset v(xk.c2_0_b)={vdd} v(xk.c2_1_b)={vdd} v(xk.c2_2_b)={vdd} v(xk.c2_3_b)={vdd}
+
 * The FD, C1 and the hold capacitors have no DC path in the operating point: start them at their idle levels.
 .ic v(fd)={vdd-0.5} v(vh_rst)={vref_level} v(vh_sig)={vref_level} v(xk.xint.xnet.c1l)={vref_level} v(xk.xint.xnet.c1r)={vref_level}
 
 .save v(xk.col) v(fd) v(start) v(tx) v(xk.phi_1d) v(xk.phi_r) v(xk.hold_rst) v(xk.hold_sig) v(vh_rst) v(vh_sig)
 + v(vdd_src) v(vddl_src) v(vref_src) i(vdd) i(vddl) i(vref)
-* reltol 5e-4 keeps the gain within 0.15% of a run at half of it, at a third of the time of 1e-4.
-.options reltol=5e-4 klu
+* reltol 5e-4 keeps the gain within 0.02% of a run at half of it. The default sparse solver is used
+* because KLU's operating point failed on some mismatch samples where the sparse solver's converged.
+.options reltol=5e-4
 .tran 20n {tstop}
 
 .control

@@ -1,3 +1,3 @@
-* Kersamp read at M = 128: dark read, then a 20-electron packet, through the sequencer
-.param log2m=7 electrons=20 reads=2 tstart1=0.5u calibrate=0
+* Kersamp read at M = 128: one 20-electron packet read through the sequencer
+.param log2m=7 electrons=20 reads=1 packet=1 calibrate=0
 .include read_channel.spice

@@ -1,3 +1,3 @@
 * Kersamp read at M = 16: dark read, then a 20-electron packet, through the sequencer
-.param log2m=4 electrons=20 reads=2 tstart1=0.5u calibrate=0
+.param log2m=4 electrons=20 reads=2 packet=2 calibrate=0
 .include read_channel.spice

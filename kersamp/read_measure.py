@@ -12,6 +12,13 @@ FD_SETTLE = 500e-9
 QUIET_BEFORE_SAMPLE = 3 * 15.625e-9
 CALIBRATION_LEAD = 50e-9
 NOMINAL_CMS_GAIN = 16.0
+CLOCK = 15.625e-9
+
+# The column is read at clock 13 of a sample, two clocks before phi_1d falls. C1's charge is
+# frozen when phi_1 opens at clock 14, and every phase edge kicks the column for some tens of ns,
+# so an instant on an edge depends on where the solver put its points.
+COLUMN_CLOCK = 13
+PHI_1D_FALL_CLOCK = 15
 
 COLUMNS = ("time", "col", "fd", "start", "tx", "phi_1d", "phi_r", "hold_rst", "hold_sig", "vh_rst", "vh_sig", "power")
 
@@ -21,7 +28,7 @@ def frames(table, m, threshold):
 
     A read is a hold_rst strobe followed by a hold_sig strobe. Its integrated samples are the falls of phi_1d
     taken while phi_r is low: those before the hold_rst strobe belong to the reset frame, and those between
-    the two strobes to the signal frame.
+    the two strobes to the signal frame. A first read of one sample is the benches' warm-up read and is left out.
     """
     time = table["time"]
     rst_falls = edges(time, table["hold_rst"], threshold, False)
@@ -40,6 +47,8 @@ def frames(table, m, threshold):
         begin = sig_falls[index - 1] if index else time[0]
         reset = integrated[(integrated > begin) & (integrated < rst_rise)]
         signal = integrated[(integrated > rst_fall) & (integrated < sig_rise)]
+        if index == 0 and m != 1 and len(reset) == 1 and len(signal) == 1:
+            continue
         if len(reset) != m or len(signal) != m:
             raise MeasureError(f"read {index + 1}: {len(reset)} reset and {len(signal)} signal samples, expected {m} each")
         after = phi_r_rises[phi_r_rises > sig_fall]
@@ -47,6 +56,18 @@ def frames(table, m, threshold):
             raise MeasureError(f"read {index + 1}: phi_r never rises after the signal hold")
         found.append({"reset": reset, "signal": signal, "hold_rst": rst_fall, "hold_sig": sig_fall, "phi_r": after[0]})
     return found
+
+
+def column_instants(falls, clock=COLUMN_CLOCK):
+    """Instants at the given clock of each sample, from its phi_1d fall."""
+    return falls - (PHI_1D_FALL_CLOCK - clock) * CLOCK
+
+
+def frame_step(time, wave, read, clock=COLUMN_CLOCK):
+    """Mean over the reset frame's samples less the mean over the signal frame's."""
+    reset = value_at(time, wave, column_instants(read["reset"], clock))
+    signal = value_at(time, wave, column_instants(read["signal"], clock))
+    return np.mean(reset) - np.mean(signal)
 
 
 def measure(table, m, vdd):
@@ -58,16 +79,16 @@ def measure(table, m, vdd):
         raise MeasureError(f"{len(reads)} read in the run; a dark read and a packet read are needed")
     figures, steps = {}, []
     for read in reads[-2:]:
-        col_step = np.mean(value_at(time, table["col"], read["reset"])) - np.mean(value_at(time, table["col"], read["signal"]))
-        fd_step = np.mean(value_at(time, table["fd"], read["reset"])) - np.mean(value_at(time, table["fd"], read["signal"]))
-        adc = read["phi_r"] + SETTLE_AFTER_EDGE
-        out_step = value_at(time, table["vh_sig"], adc) - value_at(time, table["vh_rst"], adc)
-        steps.append((col_step, fd_step, out_step))
-    (col_dark, fd_dark, out_dark), (col_packet, fd_packet, out_packet) = steps
+        col_step = frame_step(time, table["col"], read)
+        col_step_early = frame_step(time, table["col"], read, COLUMN_CLOCK - 1)
+        fd_step = frame_step(time, table["fd"], read)
+        steps.append((col_step, col_step_early, fd_step, output_step(time, table, read)))
+    (col_dark, early_dark, fd_dark, out_dark), (col_packet, early_packet, fd_packet, out_packet) = steps
     col_step, fd_step, out_step = col_packet - col_dark, fd_packet - fd_dark, out_packet - out_dark
     if abs(col_step) < 1e-6:
         raise MeasureError(f"the column moved by {col_step * 1e6:.3g} uV between the reads: no packet arrived")
     figures["cms_gain"] = out_step / col_step
+    figures["cms_gain_clock12"] = out_step / (early_packet - early_dark)
     figures["col_step_mv"] = col_step * 1e3
     figures["out_step_mv"] = out_step * 1e3
     figures["fd_step_mv"] = fd_step * 1e3
@@ -75,7 +96,21 @@ def measure(table, m, vdd):
     figures["packet_e"] = fd_step * 1e6 / ELECTRON_UV
     figures["dark_out_mv"] = out_dark * 1e3
 
-    last = reads[-1]
+    figures.update(packet_figures(table, reads[-1], fd_packet, vdd))
+    return figures
+
+
+def output_step(time, table, read):
+    """vh_sig less vh_rst as the ADC sees them, after the phi_r edge that follows the signal hold."""
+    adc = read["phi_r"] + SETTLE_AFTER_EDGE
+    return value_at(time, table["vh_sig"], adc) - value_at(time, table["vh_rst"], adc)
+
+
+def packet_figures(table, last, fd_packet, vdd):
+    """Hold flatness, FD movement, read time and power of the read that carries the packet."""
+    threshold = vdd / 2
+    time = table["time"]
+    figures = {}
     edge = last["phi_r"]
     before, after = value_at(time, table["vh_sig"], [edge, edge + SETTLE_AFTER_EDGE])
     figures["vh_sig_move_uv"] = abs(after - before) * 1e6
@@ -98,6 +133,25 @@ def measure(table, m, vdd):
     figures["read_time_us"] = (last["hold_sig"] - starts[-1]) * 1e6
     window = (time >= starts[-1]) & (time <= last["hold_sig"])
     figures["power_mw"] = np.trapezoid(table["power"][window], time[window]) / (time[window][-1] - time[window][0]) * 1e3
+    return figures
+
+
+def packet_read(table, m, vdd):
+    """Figures of one packet read with no dark read: its time, the FD movement and the raw output step."""
+    reads = frames(table, m, vdd / 2)
+    if len(reads) != 1:
+        raise MeasureError(f"{len(reads)} reads in the run; the bench makes one packet read")
+    read = reads[0]
+    time = table["time"]
+    fd_packet = frame_step(time, table["fd"], read)
+    if abs(fd_packet) < 1e-5:
+        raise MeasureError("the FD moved by less than 10 uV: no packet arrived")
+    figures = {
+        "out_step_mv": output_step(time, table, read) * 1e3,
+        "col_step_mv": frame_step(time, table["col"], read) * 1e3,
+        "packet_e": fd_packet * 1e6 / ELECTRON_UV,
+    }
+    figures.update(packet_figures(table, read, fd_packet, vdd))
     return figures
 
 
@@ -125,8 +179,7 @@ def offset(table, m, vdd):
     if abs(fd_before - fd_after) < 1e-5:
         raise MeasureError("the calibration pulse moved no charge onto the FD")
     sf_gain = (col_before - col_after) / (fd_before - fd_after)
-    adc = read["phi_r"] + SETTLE_AFTER_EDGE
-    dark_out = value_at(time, table["vh_sig"], adc) - value_at(time, table["vh_rst"], adc)
+    dark_out = output_step(time, table, read)
     return {"offset_mv": dark_out / (NOMINAL_CMS_GAIN * sf_gain) * 1e3, "dark_out_mv": dark_out * 1e3, "sf_gain": sf_gain}
 
 
@@ -135,11 +188,18 @@ def main(argv=None):
     parser.add_argument("--m", type=int, required=True, help="samples a frame")
     parser.add_argument("--file", default="read.dat", help="wrdata file in SIGNOFF_DIR")
     parser.add_argument("--only", nargs="*", help="figures to print")
-    parser.add_argument("--offset", action="store_true", help="one zero-signal read after a calibration transfer")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--offset", action="store_true", help="one zero-signal read after a calibration transfer")
+    mode.add_argument("--single", action="store_true", help="one packet read with no dark read")
     args = parser.parse_args(argv)
     vdd = corner_vdd()
     table = read_table(run_folder() / args.file, COLUMNS)
-    figures = offset(table, args.m, vdd) if args.offset else measure(table, args.m, vdd)
+    if args.offset:
+        figures = offset(table, args.m, vdd)
+    elif args.single:
+        figures = packet_read(table, args.m, vdd)
+    else:
+        figures = measure(table, args.m, vdd)
     for name, value in figures.items():
         if not args.only or name in args.only:
             print(f"{name} = {value:.7g}")

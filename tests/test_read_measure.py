@@ -13,41 +13,59 @@ def pulse(time, begin, end):
     return np.where((time >= begin) & (time < end), VDD, 0.0)
 
 
-def synthetic(m, col_steps, out_steps, fd_steps, leak=0.0, hold_kick=0.0, reads=2):
-    """Two reads on the sequencer's schedule, with square phases and known levels."""
-    period = (352 + 64 * m) * CLOCK
-    time = np.arange(0, reads * (period + 2e-6) + 2e-6, CLOCK / 8)
+def kicks(time, edges_at, amplitude, decay=10e-9):
+    """A column kick at each edge that dies away with the given time constant."""
+    wave = np.zeros_like(time)
+    for edge in edges_at:
+        after = time >= edge
+        wave[after] += amplitude * np.exp(-(time[after] - edge) / decay)
+    return wave
+
+
+def synthetic(m, col_steps, out_steps, fd_steps, leak=0.0, hold_kick=0.0, reads=2, warmup=False, kick=0.0):
+    """Reads on the sequencer's schedule, with square phases and known levels.
+
+    With warmup, a read of one sample with no packet comes first. With kick, every phi_1d edge kicks
+    the column, twice as hard in the last signal frame as elsewhere.
+    """
+    plan = [(1, 0.0, 0.0, 0.0)] if warmup else []
+    plan += [(m, col_steps[read], out_steps[read], fd_steps[read]) for read in range(reads)]
+    periods = [(352 + 64 * samples) * CLOCK for samples, *_ in plan]
+    time = np.arange(0, sum(periods) + 2e-6 * len(plan) + 2e-6, CLOCK / 8)
     table = {name: np.zeros_like(time) for name in read_measure.COLUMNS if name != "time"}
     table["time"] = time
     table["phi_r"][:] = VDD
     table["col"][:] = 1.6
     table["fd"][:] = 2.8
     table["power"][:] = 0.3e-3
-    for read in range(reads):
-        begin = 1e-6 + read * (period + 2e-6)
+    begin = 1e-6
+    for read, ((samples, col_step, out_step, fd_step), period) in enumerate(zip(plan, periods)):
         table["start"] += pulse(time, begin - 4 * CLOCK, begin + 4 * CLOCK)
         reset_frame = begin + 128 * CLOCK
-        for frame, frame_start in (("reset", reset_frame), ("signal", reset_frame + (48 + 32 * m + 128) * CLOCK)):
-            for sample in range(m + 1):
+        for frame, frame_start in (("reset", reset_frame), ("signal", reset_frame + (48 + 32 * samples + 128) * CLOCK)):
+            for sample in range(samples + 1):
                 slot = frame_start + sample * SLOT
                 table["phi_1d"] += pulse(time, slot + CLOCK, slot + 15 * CLOCK)
-            phi_r_low = (time >= frame_start + SLOT) & (time < frame_start + (m + 1) * SLOT + 16 * CLOCK)
+                strength = 2 if frame == "signal" and read == len(plan) - 1 else 1
+                table["col"] += kicks(time, (slot + CLOCK, slot + 15 * CLOCK), strength * kick)
+            phi_r_low = (time >= frame_start + SLOT) & (time < frame_start + (samples + 1) * SLOT + 16 * CLOCK)
             table["phi_r"][phi_r_low] = 0
-            hold = frame_start + (m + 1) * SLOT
+            hold = frame_start + (samples + 1) * SLOT
             table["hold_rst" if frame == "reset" else "hold_sig"] += pulse(time, hold, hold + 14 * CLOCK)
-        transfer = reset_frame + (48 + 32 * m) * CLOCK
+        transfer = reset_frame + (48 + 32 * samples) * CLOCK
         table["tx"] += pulse(time, transfer, transfer + 64 * CLOCK)
-        after_transfer = time >= transfer + 32 * CLOCK
-        table["col"] -= np.where(after_transfer & (time < begin + period), col_steps[read], 0.0)
-        fd = np.where(after_transfer & (time < begin + period), fd_steps[read], 0.0)
-        fd += np.where(after_transfer & (time < begin + period), leak * (time - transfer) / (m * SLOT), 0.0)
+        after_transfer = (time >= transfer + 32 * CLOCK) & (time < begin + period)
+        table["col"] -= np.where(after_transfer, col_step, 0.0)
+        fd = np.where(after_transfer, fd_step, 0.0)
+        fd += np.where(after_transfer, leak * (time - transfer) / (samples * SLOT), 0.0)
         table["fd"] -= fd
-        hold_rst_end = reset_frame + (m + 1) * SLOT + 14 * CLOCK
-        hold_sig_end = hold_rst_end + (48 + 32 * m + 128) * CLOCK
+        hold_rst_end = reset_frame + (samples + 1) * SLOT + 14 * CLOCK
+        hold_sig_end = hold_rst_end + (48 + 32 * samples + 128) * CLOCK
         table["vh_rst"] = np.where(time >= hold_rst_end, 1.25 + 0.01 * read, table["vh_rst"])
-        level = 1.25 + 0.01 * read + out_steps[read]
+        level = 1.25 + 0.01 * read + out_step
         table["vh_sig"] = np.where(time >= hold_sig_end, level, table["vh_sig"])
         table["vh_sig"] = np.where(time >= hold_sig_end + 2 * CLOCK + 10e-9, level + hold_kick, table["vh_sig"])
+        begin += period + 2e-6
     return table
 
 
@@ -60,6 +78,35 @@ def test_gain_of_a_known_read():
     assert figures["sf_gain"] == pytest.approx(1.0 / 1.2, rel=1e-3)
     assert figures["power_mw"] == pytest.approx(0.3, rel=1e-6)
     assert figures["read_time_us"] == pytest.approx(5.5 + 4, abs=0.1)
+
+
+def test_column_kicks_at_the_edges_are_not_read():
+    table = synthetic(4, col_steps=(0.0, 1.0e-3), out_steps=(0.0, 16.0e-3), fd_steps=(0.0, 1.2e-3), kick=1e-3)
+    figures = read_measure.measure(table, 4, VDD)
+    assert figures["cms_gain"] == pytest.approx(16.0, rel=1e-3)
+    assert figures["cms_gain_clock12"] == pytest.approx(16.0, rel=1e-3)
+    # the same column read on the phi_1d fall takes the kicks in
+    reads = read_measure.frames(table, 4, VDD / 2)
+    on_edge = [read_measure.frame_step(table["time"], table["col"], read, read_measure.PHI_1D_FALL_CLOCK) for read in reads]
+    assert abs(16e-3 / (on_edge[1] - on_edge[0]) - 16.0) > 1.0
+
+
+def test_warmup_read_is_left_out():
+    table = synthetic(4, col_steps=(0.0, 1.0e-3), out_steps=(0.0, 16.0e-3), fd_steps=(0.0, 1.2e-3), warmup=True)
+    assert len(read_measure.frames(table, 4, VDD / 2)) == 2
+    assert read_measure.measure(table, 4, VDD)["cms_gain"] == pytest.approx(16.0, rel=1e-3)
+
+
+def test_single_packet_read():
+    table = synthetic(4, col_steps=(1.0e-3,), out_steps=(16.0e-3,), fd_steps=(1.2e-3,), reads=1, warmup=True)
+    figures = read_measure.packet_read(table, 4, VDD)
+    assert figures["packet_e"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["out_step_mv"] == pytest.approx(16.0, rel=1e-3)
+    assert figures["read_time_us"] == pytest.approx(5.5 + 4, abs=0.1)
+    with pytest.raises(MeasureError, match="one packet read"):
+        read_measure.packet_read(synthetic(4, (0.0, 1e-3), (0.0, 16e-3), (0.0, 1.2e-3)), 4, VDD)
+    with pytest.raises(MeasureError, match="no packet"):
+        read_measure.packet_read(synthetic(4, (0.0,), (0.0,), (0.0,), reads=1), 4, VDD)
 
 
 def test_dark_read_is_subtracted_and_half_gain_shows():
