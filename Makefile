@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kersamp.toml
 
-.PHONY: all read check test signoff pending cputime clean
+.PHONY: all read check test signoff pending cputime noise-table clean
 
 all: cosim
 
@@ -29,6 +29,13 @@ pending:
 # CPU time of every bench run of the last signoff run; rewrites doc/cpu_time.rst
 cputime:
 	$(PYTHON) -m kersamp.cputime --run build/signoff/kersamp --out doc/cpu_time.rst
+
+# Read noise by device group at every corner; rewrites doc/noise_groups.rst
+NOISE_GROUPS := build/signoff/kersamp.sim.noise_groups/spec/noise_groups
+noise-table:
+	$(SIGNOFF) sim $(CONFIG) noise_groups -j 2 --corner tt,ss_cold,ss_hot,ff_hot
+	$(PYTHON) -m kersamp.noise_groups $(NOISE_GROUPS)/tt/noise_groups.json $(NOISE_GROUPS)/ss_cold/noise_groups.json \
+	    $(NOISE_GROUPS)/ss_hot/noise_groups.json $(NOISE_GROUPS)/ff_hot/noise_groups.json --out doc/noise_groups.rst
 
 clean:
 	rm -rf build

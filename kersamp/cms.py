@@ -67,14 +67,39 @@ def read_variance(freq, psd, m, slot=SLOT, gap=GAP):
     Below LINEAR_TOP the integrand is sampled densely, with a step well under the ripple
     period of |H|^2 (1 / Td). Above it |H|^2 is replaced by its mean, 2 / M.
     """
+    variance, _ = integrate(freq, psd, {}, m, slot, gap)
+    return variance
+
+
+def split_variance(freq, psd, shares, m, slot=SLOT, gap=GAP):
+    """Variance of each part of a PSD, given as its share of the PSD at every frequency.
+
+    Each part is the bench's own integrand times its share, interpolated linearly in log f,
+    so parts whose shares add up to one add up to read_variance exactly. Shares may be zero.
+    """
+    _, parts = integrate(freq, psd, shares, m, slot, gap)
+    return parts
+
+
+def integrate(freq, psd, shares, m, slot=SLOT, gap=GAP):
     freq, psd = check_spectrum(freq, psd)
     if int(m) != m or m < 1:
         raise NoiseInputError(f"M must be a positive integer, got {m}")
     m = int(m)
+    shares = {name: np.asarray(share, dtype=float) for name, share in shares.items()}
+    for name, share in shares.items():
+        if share.shape != freq.shape or not np.all(np.isfinite(share)):
+            raise NoiseInputError(f"share {name!r} must be finite and as long as the spectrum")
     f_low, f_high = freq[0], freq[-1]
     step = 1.0 / (frame_delay(m, slot, gap) * STEPS_PER_PERIOD)
     linear_top = min(LINEAR_TOP, f_high)
     variance = 0.0
+    parts = {name: 0.0 for name in shares}
+
+    def add_parts(grid, integrand, scale=1.0):
+        for name, share in shares.items():
+            weight = np.interp(np.log(grid), np.log(freq), share)
+            parts[name] += scale * simpson(integrand * weight, x=grid)
 
     # log grid up to the first linear step
     if f_low < step:
@@ -82,6 +107,7 @@ def read_variance(freq, psd, m, slot=SLOT, gap=GAP):
         grid = np.geomspace(f_low, step, max(int(decades * LOG_POINTS_PER_DECADE), 2) + 1)
         integrand = loglog_interpolate(freq, psd, grid) * cms_gain_squared(grid, m, slot, gap)
         variance += simpson(integrand, x=grid)
+        add_parts(grid, integrand)
 
     # linear grid up to LINEAR_TOP
     start = max(f_low, step)
@@ -90,14 +116,17 @@ def read_variance(freq, psd, m, slot=SLOT, gap=GAP):
         grid = np.linspace(start, linear_top, points)
         integrand = loglog_interpolate(freq, psd, grid) * cms_gain_squared(grid, m, slot, gap)
         variance += simpson(integrand, x=grid)
+        add_parts(grid, integrand)
 
     # mean of |H|^2 above it
     if f_high > linear_top:
         decades = np.log10(f_high / linear_top)
         grid = np.geomspace(linear_top, f_high, max(int(decades * LOG_POINTS_PER_DECADE), 2) + 1)
-        variance += 2.0 / m * simpson(loglog_interpolate(freq, psd, grid), x=grid)
+        integrand = loglog_interpolate(freq, psd, grid)
+        variance += 2.0 / m * simpson(integrand, x=grid)
+        add_parts(grid, integrand, 2.0 / m)
 
-    return variance
+    return variance, parts
 
 
 def read_noise(freq, psd, m, slot=SLOT, gap=GAP):

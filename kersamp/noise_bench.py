@@ -1,5 +1,6 @@
 """Read noise at the source-follower gate: .noise estimates passed through the CMS transfer function."""
 
+import json
 import os
 import re
 import subprocess
@@ -8,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from kersamp import cms, cpu
+from kersamp import cms, cpu, noise_groups
+from kersamp.noise_groups import WHITE_GENERATORS
 
 ROOT = Path(__file__).resolve().parent.parent
 FD_MODEL = ROOT / "benches" / "fd_model.spice"
@@ -25,6 +27,8 @@ GAIN_FREQUENCY = 1e3
 GNSF_BAND = (1e3, 1e5)
 M_VALUES = (4, 64, 128)
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDDL")
+GROUPS_ENVIRONMENT = (*ENVIRONMENT, "SIGNOFF_CORNER")
+GROUPS_FILE = "noise_groups.json"
 
 # channel values that the analytical terms use
 C1 = 0.5e-12
@@ -32,11 +36,11 @@ C_HOLD = 1.0e-12
 PREAMP_GAIN = 2.0
 OUTPUT_TOLERANCE = 0.1
 
-# noise generators of a PSP device other than its flicker noise
-WHITE_GENERATORS = (
-    "idid", "ididedge", "ibd", "ibs", "igd", "igig", "igs",
-    "rbulk", "rdrain", "rgate", "rjund", "rjuns", "rsource", "rwell",
-)
+# the groups must close on the bench's total within this fraction of the variance
+GROUPS_TOLERANCE = 1e-6
+# each group integrated on its own, with its own log-log interpolation
+DIRECT_TOLERANCE = 0.01
+
 LOAD_DEVICES = ("xload.xm_in_b", "xload.xm_in_t", "xload.xm_out_b", "xload.xm_out_t")
 
 
@@ -46,12 +50,12 @@ class BenchError(Exception):
 
 # Settings and ngspice
 
-def settings(environ=None):
+def settings(environ=None, names=ENVIRONMENT):
     environ = os.environ if environ is None else environ
-    missing = [name for name in ENVIRONMENT if not environ.get(name)]
+    missing = [name for name in names if not environ.get(name)]
     if missing:
         raise BenchError(f"missing environment: {', '.join(missing)}")
-    values = {name: environ[name] for name in ENVIRONMENT}
+    values = {name: environ[name] for name in names}
     for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDDL"):
         try:
             values[name] = float(values[name])
@@ -142,8 +146,12 @@ def header(env, title):
     ]
 
 
-def noise_control(output, psd_file, lets, vectors, prints, nodes):
-    """.noise, then the gain at GAIN_FREQUENCY, then the operating point of the given nodes."""
+def noise_control(output, psd_file, lets, vectors, prints, nodes, raw_file=None):
+    """.noise, then the gain at GAIN_FREQUENCY, then the operating point of the given nodes.
+
+    With raw_file, every vector of the noise plot (each device and generator) is written there too.
+    """
+    raw = [] if raw_file is None else ["set filetype=binary", f"write {raw_file}"]
     return [
         ".control",
         "* The default gmin (1e-12 S) outweighs every 1e15 ohm path and pulls those nodes to 0 V",
@@ -156,6 +164,7 @@ def noise_control(output, psd_file, lets, vectors, prints, nodes):
         "setplot noise1",
         *lets,
         f"wrdata {psd_file} {' '.join(vectors)}",
+        *raw,
         f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}",
         *prints,
         "op",
@@ -307,13 +316,18 @@ def column_gain(m):
     return 2.0 * m / (c2_code(m) + 1)
 
 
+# phases whose int_core switches are transmission gates; the others drive lone NMOS switches
+COMPLEMENTED = ("phi_1d",)
+
+
 def phase_lines(vdd, closed, code):
     """Bench sources for every int_core phase and C2 code bit, through 1 kohm."""
     lines = []
     for phase in ("phi_r", "phi_1", "phi_1d", "phi_2", "phi_2d"):
         level = vdd if phase in closed else 0
-        lines += [f"V{phase} {phase}_src 0 {level}", f"R{phase} {phase}_src {phase} 1k",
-                  f"V{phase}_b {phase}_b_src 0 {vdd - level}", f"R{phase}_b {phase}_b_src {phase}_b 1k"]
+        lines += [f"V{phase} {phase}_src 0 {level}", f"R{phase} {phase}_src {phase} 1k"]
+        if phase in COMPLEMENTED:
+            lines += [f"V{phase}_b {phase}_b_src 0 {vdd - level}", f"R{phase}_b {phase}_b_src {phase}_b 1k"]
     for bit in range(4):
         level = vdd if code >> bit & 1 else 0
         lines += [f"Vc2_{bit} c2_{bit}_src 0 {level}", f"Rc2_{bit} c2_{bit}_src c2_{bit} 1k",
@@ -321,7 +335,7 @@ def phase_lines(vdd, closed, code):
     return lines
 
 
-INT_CORE = ("Xint pre out vref phi_r phi_r_b phi_1 phi_1_b phi_1d phi_1d_b phi_2 phi_2_b phi_2d phi_2d_b "
+INT_CORE = ("Xint pre out vref phi_r phi_1 phi_1d phi_1d_b phi_2 phi_2d "
             "c2_0 c2_0_b c2_1 c2_1_b c2_2 c2_2_b c2_3 c2_3_b ib_int vdd 0 int_core")
 
 # Operating-point paths across Cf and C2 for the open-loop phases. Bench elements reach nodes
@@ -334,7 +348,7 @@ C1_PLATES = ("xint.xnet.c1l", "xint.xnet.c1r")
 C1_VOLTAGE = f"v({C1_PLATES[0]}, {C1_PLATES[1]})"
 
 
-def sampling_deck(env, psd_file):
+def sampling_deck(env, psd_file, raw_file=None):
     """Pixel, preamp with the clamp open and C1 sampling pre; output is the voltage across C1."""
     vdd = env["SIGNOFF_VDD"]
     lines = [
@@ -364,12 +378,13 @@ def sampling_deck(env, psd_file):
              "let sf_gain = mag(v(col) / v(fd))",
              'echo "sf_gain = $&sf_gain"'],
             ("fd", "col", "pre", "out", "vref"),
+            raw_file,
         ),
     ]
     return "\n".join(lines), {"total": "onoise_spectrum"}
 
 
-def transfer_deck(env, m, psd_file):
+def transfer_deck(env, m, psd_file, raw_file=None):
     """int_core in the transfer phase at the C2 code of M; output is the voltage across C1.
 
     C1 carries away C1 times its end-of-transfer voltage each cycle, so that voltage is the
@@ -392,7 +407,7 @@ def transfer_deck(env, m, psd_file):
         C2_PATH,
         "Cw_out out 0 30f $ estimated wire, int_core to hold",
         "",
-        *noise_control(C1_VOLTAGE, psd_file, [], ["onoise_spectrum"], [], ("out", "vref")),
+        *noise_control(C1_VOLTAGE, psd_file, [], ["onoise_spectrum"], [], ("out", "vref"), raw_file),
     ]
     return "\n".join(lines), {"total": "onoise_spectrum"}
 
@@ -409,10 +424,21 @@ def reset_hold_variance(m, temp_c, channel_gain):
     return (2 * kt / c2 + 2 * kt / C_HOLD) / gain**2
 
 
-def channel(env):
+def reset_hold_terms(m, temp_c, channel_gain):
+    """The two terms of reset_hold_variance, integrator reset and hold."""
+    kt = BOLTZMANN * (temp_c + 273.15)
+    gain = channel_gain / PREAMP_GAIN * column_gain(m)
+    return 2 * kt / (C1 * (c2_code(m) + 1)) / gain**2, 2 * kt / C_HOLD / gain**2
+
+
+def channel_runs(env, m_values, raw=False):
+    """Sampling deck and a transfer deck for each M, checked; their PSDs and the gain from the gate to C1."""
     workdir = Path(env["SIGNOFF_DIR"])
     psd_file = workdir / "sampling_psd.txt"
-    text, vectors = sampling_deck(env, psd_file)
+    raw_files = {}
+    if raw:
+        raw_files["sampling"] = workdir / "sampling.raw"
+    text, vectors = sampling_deck(env, psd_file, raw_files.get("sampling"))
     values = run_ngspice(text, "sampling", workdir)
     sampling = read_columns(psd_file, vectors)
     check_fd(env, values, "sampling")
@@ -425,22 +451,35 @@ def channel(env):
         raise BenchError(f"gain from the gate to C1 is {channel_gain}, not near 2 A")
 
     freq = sampling["frequency"]
-    sampled = sampling["total"] / channel_gain**2
-    figures = {}
-    parts = {}
-    for m in M_VALUES:
+    transfers = {}
+    for m in m_values:
         psd_file = workdir / f"transfer_m{m}_psd.txt"
-        text, vectors = transfer_deck(env, m, psd_file)
+        if raw:
+            raw_files[m] = workdir / f"transfer_m{m}.raw"
+        text, vectors = transfer_deck(env, m, psd_file, raw_files.get(m))
         transfer_values = run_ngspice(text, f"transfer_m{m}", workdir)
         check_level(need(transfer_values, "out_v", f"transfer_m{m}"), vref, OUTPUT_TOLERANCE,
                     "the integrator output")
         transfer = read_columns(psd_file, vectors)
         if not np.array_equal(transfer["frequency"], freq):
             raise BenchError("the sampling and transfer decks swept different frequencies")
+        transfers[m] = transfer["total"]
 
+    return {"freq": freq, "channel_gain": channel_gain, "sampling": sampling["total"],
+            "transfer": transfers, "raw": raw_files}
+
+
+def channel(env):
+    runs = channel_runs(env, M_VALUES)
+    freq = runs["freq"]
+    channel_gain = runs["channel_gain"]
+    sampled = runs["sampling"] / channel_gain**2
+    figures = {}
+    parts = {}
+    for m in M_VALUES:
         parts[m] = {
             "sampling": cms.read_variance(freq, sampled, m),
-            "transfer": cms.read_variance(freq, transfer["total"] / channel_gain**2, m),
+            "transfer": cms.read_variance(freq, runs["transfer"][m] / channel_gain**2, m),
             "reset_hold": reset_hold_variance(m, env["SIGNOFF_TEMP"], channel_gain),
         }
         figures[m] = np.sqrt(sum(parts[m].values())) * 1e6
@@ -457,15 +496,124 @@ def channel(env):
     }
 
 
+# Groups mode
+
+def deck_groups(raw_file, freq, total):
+    """Group PSDs of one deck from its rawfile, checked against the bench's own total PSD."""
+    raw_freq, vectors = noise_groups.read_raw(raw_file)
+    if raw_freq.shape != freq.shape or not np.allclose(raw_freq, freq, rtol=1e-9, atol=0):
+        raise BenchError(f"{raw_file} and its PSD file swept different frequencies")
+    if "onoise_spectrum" not in vectors:
+        raise BenchError(f"{raw_file} has no onoise_spectrum")
+    spectrum = vectors["onoise_spectrum"][0]
+    if not np.allclose(spectrum, total, rtol=1e-9, atol=0):
+        raise BenchError(f"{raw_file} and its PSD file hold different totals")
+    spectra = noise_groups.device_spectra(vectors)
+    device_sum = sum(parts["flicker"] + parts["white"] for parts in spectra.values())
+    closure = float(np.max(np.abs(device_sum / spectrum - 1)))
+    if closure > GROUPS_TOLERANCE:
+        raise BenchError(f"{raw_file}: the devices add up to the total PSD only within {closure:.2e}")
+    return spectra, spectrum, closure
+
+
+def groups(env):
+    """Variance at the gate of every device group, flicker and white, at M = 4 and 64."""
+    runs = channel_runs(env, noise_groups.TABLE_M, raw=True)
+    freq = runs["freq"]
+    channel_gain = runs["channel_gain"]
+    decks = {"sampling": ("sampling", runs["sampling"], runs["raw"]["sampling"])}
+    for m in noise_groups.TABLE_M:
+        decks[m] = ("transfer", runs["transfer"][m], runs["raw"][m])
+
+    split = {}
+    closure = 0.0
+    for name, (kind, total, raw_file) in decks.items():
+        spectra, spectrum, deck_closure = deck_groups(raw_file, freq, total)
+        closure = max(closure, deck_closure)
+        grouped = noise_groups.group_spectra(spectra, kind)
+        split[name] = (grouped, noise_groups.shares(grouped, spectrum))
+
+    result = {key: {part: {str(m): 0.0 for m in noise_groups.TABLE_M} for part in noise_groups.PARTS}
+              for key in noise_groups.GROUP_KEYS}
+    bench = {}
+    direct = {}
+    for m in noise_groups.TABLE_M:
+        direct[m] = 0.0
+        for name, total in (("sampling", runs["sampling"]), (m, runs["transfer"][m])):
+            grouped, shares = split[name]
+            psd = total / channel_gain**2
+            for (key, part), variance in cms.split_variance(freq, psd, shares, m).items():
+                result[key][part][str(m)] += variance
+            for key, parts in grouped.items():
+                group_psd = (parts["flicker"] + parts["white"]) / channel_gain**2
+                if np.any(group_psd):
+                    direct[m] += cms.read_variance(freq, group_psd, m)
+        reset, hold = reset_hold_terms(m, env["SIGNOFF_TEMP"], channel_gain)
+        result["int_reset"]["white"][str(m)] = reset
+        result["hold"]["white"][str(m)] = hold
+        direct[m] += reset + hold
+
+        bench[m] = (cms.read_variance(freq, runs["sampling"] / channel_gain**2, m)
+                    + cms.read_variance(freq, runs["transfer"][m] / channel_gain**2, m)
+                    + reset_hold_variance(m, env["SIGNOFF_TEMP"], channel_gain))
+
+    # a switch model can give an on device no thermal noise, or a negative one
+    for key in ("ktc1_sampling", "ktc1_transfer"):
+        if not all(result[key]["white"][str(m)] > 0 for m in bench):
+            raise BenchError(f"the C1 switches give no white noise in {key}")
+
+    summed = {m: sum(result[key][part][str(m)] for key in result for part in noise_groups.PARTS)
+              for m in noise_groups.TABLE_M}
+    groups_error = max(abs(summed[m] / bench[m] - 1) for m in bench)
+    direct_error = max(abs(direct[m] / bench[m] - 1) for m in bench)
+    if groups_error > GROUPS_TOLERANCE:
+        raise BenchError(f"the groups differ from the bench total by {groups_error:.2e} of the variance")
+    if direct_error > DIRECT_TOLERANCE:
+        raise BenchError(f"the groups integrated one by one differ from the bench total by {direct_error:.2%}")
+
+    output = {
+        "corner": env["SIGNOFF_CORNER"], "temp_c": env["SIGNOFF_TEMP"], "vdd": env["SIGNOFF_VDD"],
+        "channel_gain": channel_gain,
+        "bench_variance": {str(m): bench[m] for m in bench},
+        "direct_variance": {str(m): direct[m] for m in direct},
+        "device_closure": closure,
+        "groups": result,
+    }
+    (Path(env["SIGNOFF_DIR"]) / GROUPS_FILE).write_text(json.dumps(output, indent=1) + "\n")
+
+    def rms(key, m):
+        return np.sqrt(sum(result[key][part][str(m)] for part in noise_groups.PARTS)) * 1e6
+
+    ota = {m: sum(result["int_ota"][part][str(m)] for part in noise_groups.PARTS) for m in bench}
+    figures = {
+        "read_noise_m64_uv": np.sqrt(bench[64]) * 1e6,
+        "read_noise_m4_uv": np.sqrt(bench[4]) * 1e6,
+        "noise_ratio_m4_m64": np.sqrt(bench[4] / bench[64]),
+        "groups_error_pct": 100 * groups_error,
+        "direct_error_pct": 100 * direct_error,
+        "int_ota_m64_uv": rms("int_ota", 64),
+        "int_ota_m4_uv": rms("int_ota", 4),
+        "ratio_without_int_ota": np.sqrt((bench[4] - ota[4]) / (bench[64] - ota[64])),
+    }
+    figures.update({f"{key}_m64_uv": rms(key, 64) for key in noise_groups.GROUP_KEYS if key != "int_ota"})
+    figures["flicker_m64_uv"] = np.sqrt(sum(result[key]["flicker"]["64"] for key in result)) * 1e6
+    return figures
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    modes = {"pixel": pixel, "channel": channel}
+    modes = {
+        "pixel": (pixel, ENVIRONMENT),
+        "channel": (channel, ENVIRONMENT),
+        "groups": (groups, GROUPS_ENVIRONMENT),
+    }
     if len(argv) != 1 or argv[0] not in modes:
-        print("usage: python3 -m kersamp.noise_bench pixel|channel", file=sys.stderr)
+        print("usage: python3 -m kersamp.noise_bench pixel|channel|groups", file=sys.stderr)
         return 2
+    function, names = modes[argv[0]]
     try:
-        figures = modes[argv[0]](settings())
-    except (BenchError, cms.NoiseInputError) as error:
+        figures = function(settings(names=names))
+    except (BenchError, cms.NoiseInputError, noise_groups.GroupError) as error:
         print(f"noise_bench: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

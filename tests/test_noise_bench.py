@@ -1,10 +1,12 @@
+import json
 import re
 import shutil
 
 import numpy as np
 import pytest
 
-from kersamp import cms, noise_bench
+from kersamp import cms, noise_bench, noise_groups
+from noise_vectors import mos_vectors, resistor_vectors, write_raw
 
 FREQ = np.geomspace(1.0, 1e10, 401)
 
@@ -160,3 +162,125 @@ def test_transfer_deck_phases(tmp_path):
     for line in ("Vphi_2 phi_2_src 0 3.0", "Vphi_2d phi_2d_src 0 3.0", "Vphi_1 phi_1_src 0 0",
                  "Vc2_2 c2_2_src 0 3.0", "Vc2_3 c2_3_src 0 0", noise_bench.C2_PATH):
         assert line in text.splitlines()
+
+
+# Groups mode
+
+GROUP_GAIN = 1.7
+SF_FLICKER = 4e-12
+WHITE_LEVEL = 1e-16
+
+
+def channel_devices(deck, switch=1.0):
+    """Device vectors of a fake deck and their total, PSDs at C1, every one band-limited by the preamp."""
+    pole = cms.single_pole(FREQ, noise_bench.PREAMP_BANDWIDTH)
+    white = WHITE_LEVEL * pole
+    if deck == "sampling":
+        devices = [mos_vectors("xpix.xm_sf", SF_FLICKER / FREQ * pole, white),
+                   mos_vectors("xpre.xota.xm1", 0 * white, 2 * white),
+                   mos_vectors("xint.xnet.xs1.xm_n", 0 * white, switch * white),
+                   resistor_vectors("rsel", 0.01 * white)]
+    else:
+        devices = [mos_vectors("xint.xota.xm1", 0 * white, white, kind="pmos"),
+                   mos_vectors("xint.xnet.xs2.xm_n", 0 * white, 0.5 * switch * white)]
+    return devices
+
+
+def fake_channel(stray=None, raw=True, missing_share=0.0, switch=1.0):
+    """Stands in for ngspice on the channel decks, with a rawfile of device vectors when the deck asks."""
+    def run(deck_text, name, workdir):
+        kind = "sampling" if name == "sampling" else "transfer"
+        devices = channel_devices(kind, switch) + ([stray] if stray else [])
+        total = sum(vectors[0][1] for vectors in devices) * (1 + missing_share)
+        psd_file = re.search(r"^wrdata (\S+) ", deck_text, re.M).group(1)
+        write_psd(noise_bench.Path(psd_file), {"onoise_spectrum": total})
+        write = re.search(r"^write (\S+)$", deck_text, re.M)
+        if write and raw:
+            write_raw(noise_bench.Path(write.group(1)),
+                      [("onoise_spectrum", total), *(vector for vectors in devices for vector in vectors)])
+        return {"channel_gain": GROUP_GAIN, "sf_gain": 0.85, "fd_v": 2.5, "col_v": 1.8,
+                "pre_v": 1.2, "out_v": 1.2, "vref_v": 1.2}
+    return run
+
+
+def group_environment(tmp_path):
+    return noise_bench.settings({**environment(tmp_path), "SIGNOFF_CORNER": "tt"}, noise_bench.GROUPS_ENVIRONMENT)
+
+
+def test_groups_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise_bench, "run_ngspice", fake_channel())
+    env = group_environment(tmp_path)
+    figures = noise_bench.groups(env)
+    data = json.loads((tmp_path / noise_bench.GROUPS_FILE).read_text())
+    groups = data["groups"]
+
+    # white at C1 through the preamp pole, referred to the gate: 2 sigma^2 / M / A^2
+    for m in (4, 64):
+        white = 2 * WHITE_LEVEL * np.pi / 2 * noise_bench.PREAMP_BANDWIDTH / m / GROUP_GAIN**2
+        assert groups["pre_pair"]["white"][str(m)] == pytest.approx(2 * white, rel=0.005)
+        assert groups["follower"]["white"][str(m)] == pytest.approx(white, rel=0.005)
+        assert groups["ktc1_sampling"]["white"][str(m)] == pytest.approx(white, rel=0.005)
+        assert groups["ktc1_transfer"]["white"][str(m)] == pytest.approx(0.5 * white, rel=0.005)
+        assert groups["int_ota"]["white"][str(m)] == pytest.approx(white, rel=0.005)
+        assert groups["pre_pair"]["flicker"][str(m)] == pytest.approx(0, abs=1e-9 * white)
+        flicker = SF_FLICKER / FREQ * cms.single_pole(FREQ, noise_bench.PREAMP_BANDWIDTH) / GROUP_GAIN**2
+        assert groups["follower"]["flicker"][str(m)] == pytest.approx(cms.read_variance(FREQ, flicker, m), rel=1e-3)
+        reset, hold = noise_bench.reset_hold_terms(m, 85.0, GROUP_GAIN)
+        assert groups["int_reset"]["white"][str(m)] == reset
+        assert groups["hold"]["white"][str(m)] == hold
+
+    # the bench's own total, as the channel mode computes it
+    monkeypatch.setattr(noise_bench, "run_ngspice", fake_channel())
+    channel = noise_bench.channel(noise_bench.settings(environment(tmp_path)))
+    for name in ("read_noise_m64_uv", "read_noise_m4_uv", "noise_ratio_m4_m64"):
+        assert figures[name] == pytest.approx(channel[name], rel=1e-12)
+    assert figures["groups_error_pct"] < 1e-6
+    assert figures["int_ota_m64_uv"] == pytest.approx(np.sqrt(groups["int_ota"]["white"]["64"]) * 1e6)
+
+
+def test_groups_fail_on_a_device_without_group(tmp_path, monkeypatch):
+    stray = mos_vectors("xhold.xs_rst.xm_n", 0 * FREQ, 1e-18 * np.ones_like(FREQ))
+    monkeypatch.setattr(noise_bench, "run_ngspice", fake_channel(stray=stray))
+    with pytest.raises(noise_groups.GroupError):
+        noise_bench.groups(group_environment(tmp_path))
+
+
+def test_groups_fail_without_rawfile(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise_bench, "run_ngspice", fake_channel(raw=False))
+    with pytest.raises(noise_groups.GroupError):
+        noise_bench.groups(group_environment(tmp_path))
+
+
+def test_groups_fail_when_devices_miss_part_of_the_total(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise_bench, "run_ngspice", fake_channel(missing_share=0.01))
+    with pytest.raises(noise_bench.BenchError):
+        noise_bench.groups(group_environment(tmp_path))
+
+
+def test_groups_fail_when_the_c1_switches_make_no_noise(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise_bench, "run_ngspice", fake_channel(switch=0.0))
+    with pytest.raises(noise_bench.BenchError):
+        noise_bench.groups(group_environment(tmp_path))
+
+
+def test_groups_need_the_corner(monkeypatch, tmp_path, capsys):
+    for name, value in environment(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert noise_bench.main(["groups"]) == 1
+    assert "SIGNOFF_CORNER" in capsys.readouterr().err
+
+
+def test_channel_decks_write_a_rawfile_only_when_asked(tmp_path):
+    env = noise_bench.settings(environment(tmp_path))
+    plain, _ = noise_bench.sampling_deck(env, tmp_path / "psd.txt")
+    raw, _ = noise_bench.sampling_deck(env, tmp_path / "psd.txt", tmp_path / "sampling.raw")
+    assert not re.search(r"^write ", plain, re.M)
+    assert f"write {tmp_path / 'sampling.raw'}" in raw.splitlines()
+    assert raw.replace(f"set filetype=binary\nwrite {tmp_path / 'sampling.raw'}\n", "") == plain
+
+
+def test_reset_hold_terms_add_up():
+    reset, hold = noise_bench.reset_hold_terms(4, 85.0, 1.7)
+    assert reset + hold == pytest.approx(noise_bench.reset_hold_variance(4, 85.0, 1.7), rel=1e-12)
+    assert hold / reset == pytest.approx(noise_bench.C1 / noise_bench.C_HOLD)
