@@ -13,6 +13,28 @@ from pathlib import Path
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
 COMMAND = re.compile(r"^cpu_s = (\S+)", re.M)
 
+# CPU minutes a run may take in a whole signoff run, and the runs CI makes of each bench. CI stops at
+# 120 minutes and its machine may have only 2 cores, so the whole budget is held to 200 CPU minutes.
+# model and model_gain are not built yet; theirs are estimates (model: block simulations only,
+# model_gain: one 200-electron packet read at M = 64 with no dark read).
+BUDGET = {
+    "c2_steps": (4, 4.0),
+    "flow": (1, 3.0),
+    "logic": (1, 0.5),
+    "model": (4, 1.0),
+    "model_gain": (4, 5.0),
+    "noise": (4, 0.5),
+    "offset": (20, 4.0),
+    "phase_driver": (4, 0.2),
+    "read_m128": (1, 10.0),
+    "read_m16": (4, 4.0),
+    "read_m64": (4, 10.0),
+    "stability": (4, 0.5),
+    "startup": (4, 0.5),
+    "swing": (1, 1.5),
+}
+NOT_BUILT = ("model", "model_gain")
+
 
 class TimeError(Exception):
     pass
@@ -68,9 +90,37 @@ def render(rows, missing, source):
         lines += [f"   * - {bench}", f"     - {point.replace('_', ' ')}", f"     - {value:.0f}"]
     total = sum(value for _, _, value in rows)
     lines += ["", f"Total: {total / 60:.1f} CPU minutes in {len(rows)} runs.", ""]
+    lines += budget_table(rows)
     if missing:
         lines += ["Runs with no time:", ""] + [f"- {text}" for text in missing] + [""]
     return "\n".join(lines), total
+
+
+def budget_table(rows):
+    """Each bench's budget against what its runs took; a bench with no budget line is listed too."""
+    lines = ["Budget", "------", "", "CPU minutes. A run over its budget, or a bench with no budget line, is marked.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Bench", "     - Runs", "     - Budget a run", "     - Longest run", "     - Budget", "     - Taken", "     - Over"]
+    taken = {}
+    for bench, _, value in rows:
+        taken.setdefault(bench, []).append(value / 60)
+    for bench in sorted(set(BUDGET) | set(taken)):
+        runs, each = BUDGET.get(bench, (None, None))
+        values = taken.get(bench, [])
+        longest = f"{max(values):.1f}" if values else ("not built" if bench in NOT_BUILT else "no run")
+        over = []
+        if runs is None:
+            over.append("no budget line")
+        elif values and (max(values) > each or len(values) != runs):
+            over.append("over" if max(values) > each else f"{len(values)} runs")
+        lines += [f"   * - {bench}", f"     - {runs if runs is not None else len(values)}",
+                  f"     - {each:.1f}" if each is not None else "     - none", f"     - {longest}",
+                  f"     - {runs * each:.1f}" if runs is not None else "     - none",
+                  f"     - {sum(values):.1f}", f"     - {' '.join(over)}"]
+    budget = sum(runs * each for runs, each in BUDGET.values())
+    lines += ["", f"Budget: {budget:.1f} CPU minutes, of which {sum(BUDGET[b][0] * BUDGET[b][1] for b in NOT_BUILT):.1f}"
+              " are estimates for benches not built yet.", ""]
+    return lines
 
 
 def main(argv=None):

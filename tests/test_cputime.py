@@ -40,3 +40,14 @@ def test_unfinished_and_garbled_runs_are_missing(tmp_path):
 def test_absent_folder_fails(tmp_path):
     with pytest.raises(TimeError):
         cputime.table(tmp_path / "nothing")
+
+
+def test_budget_marks_a_run_over_its_line_and_a_bench_without_one():
+    lines = "\n".join(cputime.budget_table([("read_m64", "tt", 60 * (cputime.BUDGET["read_m64"][1] + 1)),
+                                            ("stray", "tt", 60.0)]))
+    read = lines.split("* - read_m64")[1].split("* - ")[0]
+    assert "over" in read
+    stray = lines.split("* - stray")[1].split("* - ")[0]
+    assert "no budget line" in stray
+    model = lines.split("* - model\n")[1].split("* - ")[0]
+    assert "not built" in model
