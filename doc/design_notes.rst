@@ -101,3 +101,87 @@ sample 15 of the offset bench stopped at 3.28 us with a time step of 2.5e-20 s (
 of integration method, maximum step, edge time or solver each lets it pass, so the stall is numerical and
 not the circuit's). The other 19 samples give a mean of -0.0067 mV and 3 sigma bounds of -0.012 and
 -0.001 mV. read_m128 needs more than its 50 minutes for 275 us of transient. Both rows stay open.
+
+Cost of a sampling slot
+-----------------------
+
+**Reads ran past their time limits.** On the first landing one M = 64 read with its dark read took about
+20 CPU minutes, and a clean-clone CI run on a busy 8-core machine ran read_m64 past its 30 minutes at
+every corner. We measured where a sampling slot spends its time on a trial copy of the c2_steps deck cut
+to two segments (28 slots at tt), with ``rusage all``. With the first phase drivers it took 17,566 time
+points, 61,524 Newton iterations and 143 s at reltol 1e-4, and 9,465 points, 34,579 iterations and 98 s at
+the read benches' reltol 5e-4 with KLU. About 83% of the time was the loading of the PSP devices, so the
+time goes as the iterations times the number of devices, and 168 of the 268 devices were in the twelve
+drivers, eight of which sit still in any one slot. Each phase edge cost about 35 accepted points at
+5e-4: a few across the bridge edge, a restart at about 10 ps after it, 1 to 1.5 ns of 10 to 100 ps
+steps while the driver's stages switch one after the other, and ten doublings back to the 20 ns step.
+
+Three changes to the circuit cut the devices to 156 and the stages an edge passes through:
+
+- The phase driver lost its input inverter and its two pre-drivers. The latch's clear device takes the
+  input on its source with its gate at vddl, and each latch node drives one output inverter. It has 8
+  devices instead of 14 and two switching stages instead of four. With these drivers the trial took 32,760
+  iterations, 8,991 points and 65 s.
+- Every switch whose two nodes sit at vref while it conducts is a lone NMOS: the vg-side and vref-side
+  C1 switches, the integrator reset switch, the vg-side switch and both parking switches of every C2
+  group. Only the switches to pre (phi_1d) and to out (the C2 groups' output side and the holds), which
+  move with the signal, are transmission gates. phi_R, phi_1, phi_2 and phi_2d then need no complement,
+  and their drivers (phase_driver_n) have no second inverter.
+- The four C2 code bits change only while phi_R is high, microseconds before they are used, so their
+  drivers (code_driver) are the bare latch of four devices and the latch nodes drive the code lines.
+
+With all three the trial took 28,872 iterations, 8,137 points and 48.6 s. The whole M = 16 read (warm-up
+read, dark read and packet read, tt) took 193,232 iterations and 653 s with the first circuit and
+149,136 iterations and 312 s with the new one, run side by side on the same busy machine. The gains
+moved from 16.000 to 15.982 (read_m16 at tt). phase_gap and phase_delayed_fall stay at 29.8 to 30.2 ns
+and 14.6 to 14.9 ns over the corners (phase_driver bench, schematic), and c2_steps at ss_cold is
+-0.60% to -0.49% (c2_steps bench).
+
+Slowing the drivers had made things worse on the first landing, and so did faster output inverters and
+stronger latch pull-ups in trials here (a driver-only deck of four drivers over two slots: 608 points
+with the new driver, 721 to 726 with those changes). Smooth tanh inputs with no breakpoints cut the
+points by a quarter but not the iterations, because more steps were rejected.
+
+**Operating point of the channel with NMOS-only parking switches.** The first read with the new
+switches failed its operating point with a singular matrix at a C2 group's plate. Newton starts from
+zero on every node, where both code lines of a group are low, and then both the group's series switch
+and its parking switch are off and the plates float. With transmission gates one PMOS half was always
+on. The benches that contain the channel now give ``.nodeset`` on the code complements at vdd, the code
+drivers' reset state, and the operating point converges through gmin stepping.
+
+**Solver settings.** reltol 1e-3 in place of 5e-4 took 13% less time on the M = 16 read but moved its gain
+from 15.960 to 15.939 (0.13%, read_m16 at tt, with the v2 drivers and the column read at clock 13), more
+than the 0.1% allowed, so it was not adopted. On the c2_steps trial, abstol 1e-11 and vntol 1e-5 changed
+nothing, trtol 10 cut the iterations by 13% and trapezoidal integration by 19%. Neither has been run
+against the gains at tt and ss_cold yet, so both stay out. c2_steps stays at reltol 1e-4: at 5e-4 with KLU its
+steps moved from -0.61% to -0.45% to -0.74% to -0.60% (tt), and the time saved was 54 s of 160 s.
+
+**Why a read costs twice a bench-driven slot.** Inside a read's frame a slot cost about 460 accepted
+points against about 250 in the c2_steps trial, with restarts at 1 ps after an edge. Bridge edges of
+2 ns, 1 fF in place of the 50 fF logic wire, a 1 ns d_cosim delay, 1 ns clock delays and a 0.9 duty
+cycle each left the count within a few percent (short M = 16 reads to 16 us at tt, 11,300 to 11,800
+points). The cause is ngspice itself: in any deck with an XSPICE device it cuts trtol from 7 to 1
+("Reducing trtol to 1 for xspice 'A' devices" in the log), so the truncation error is held seven times
+tighter than in a plain analog deck. The same short read with ``set xtrtol=7`` took 21,679 iterations
+against 35,842. It was not adopted, because it moved the gains:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (schematic)
+     - trtol 1 (as ngspice sets it)
+     - Looser
+   * - read_m16, ss_cold
+     - 15.994
+     - 15.937 (xtrtol 2), 15.942 (3), 15.939 (7)
+   * - read_m64, tt
+     - 15.964
+     - 16.175 (xtrtol 7)
+   * - offset at tt, no mismatch
+     - -0.01097 mV
+     - -0.01110 mV (xtrtol 7)
+
+The read's signal is about 0.5 fC a sample on charges of about 0.6 pC that every edge moves, so a
+truncation error that is small against the charges is not small against the signal. The reads keep
+trtol 1. The halving check at trtol 1 passes: reltol 2.5e-4 gave 15.981 against 15.982 at 5e-4 (read_m16
+at tt, 0.01%), and the 2.5e-4 run no longer stops.

@@ -27,7 +27,8 @@ Findings on the plan
      - The strobe is high for the first 14 clocks of its 16-clock slot, also before the return to idle, and
        the code changes only while phi_R is high.
      - Row ``hold_flat``: read_m64 prints ``vh_sig_move_uv``, the movement of vh_sig across the phi_R edge
-       after the signal hold (limit 160 uV, 1% of the step). The sequencer's self-checking bench is *open*.
+       after the signal hold (limit 160 uV, 1% of the step). The sequencer's self-checking bench (row
+       ``logic_bench``) checks the 14-clock strobe and the two quiet clocks after it.
    * - R2
      - The FD bench model leaked through 1 Tohm: 2.67 fF and 1 Tohm drain 0.67% of the packet over the M = 64
        signal frame (1.3% at M = 128), and a noisy 1 Tohm adds about 165 uV.
@@ -76,7 +77,8 @@ Findings on the plan
      - 1% of the 16 mV step is 160 uV, close to reltol times the node voltage.
      - minor
      - The read benches tighten reltol and vntol until halving them moves the gain by less than 0.1%.
-     - *Open*: 1e-3 against 5e-4 moved the M = 16 gain by 0.15%, and the run at 2.5e-4 stops in ngspice.
+     - The read benches run at 5e-4: 2.5e-4 gave 15.981 against 15.982 (read_m16 at tt, schematic, 0.01%).
+       The same check at ss_cold and M = 64 has not been run.
    * - m3
      - The bootstrapped follower drives the column with about gm / G_nSF, so the column time constant is 45
        to 60 ns, a 0.4% to 1.2% gain error.
@@ -97,7 +99,7 @@ Findings on the plan
      - A reset in the middle of a read dropped busy exactly as a finished read does.
      - minor
      - done is set only by a completed signal hold and cleared by start and rst_n.
-     - The sequencer's self-checking bench, *open*.
+     - The sequencer's self-checking bench and its reset test (rows ``logic_bench`` and ``logic_reset``).
    * - m7
      - Phases decoded from a counter glitch at clock edges, which d_cosim cannot show.
      - minor
@@ -140,3 +142,66 @@ Cases from the second review
      - A short channel deck integrates a few samples at codes 0, 1, 3, 7 and 15 through the channel's code
        inputs and holds each step to C1 / C2.
      - Row ``c2_steps`` (within 2%) from the c2_steps bench at every corner.
+
+Findings on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - The locked reads alone cost about 300 CPU minutes, and solver settings could bring that only to about
+       270, over 120 minutes on a 2-core machine.
+     - serious
+     - The cost of a slot was measured and cut in the circuit: 156 devices instead of 268, phase drivers of
+       8 devices with two stages, lone NMOS switches at vref, and bare latches for the code bits. read_m128
+       makes one packet read at tt.
+     - The CPU table of the CI run with a budget line for each bench (``doc/cpu_time.rst``). *Open*: the
+       whole run is still over its 200 CPU minutes (``ci_time`` in ``signoff/pending``).
+   * - R8
+     - The dark read was the first frame after the operating point, which can differ from later frames.
+     - serious
+     - Every read deck starts with a warm-up read at M = 1.
+     - The warm-up in ``benches/read_channel.spice``. Two dark reads after it differed by 4.0 uV at the
+       output (-0.1504 and -0.1463 mV, M = 64 at tt, schematic), against 16 uV allowed; the run is in the
+       design notes.
+   * - R9
+     - reltol 1e-3 moved the M = 16 gain by 0.16%, and trapezoidal integration rings at the stiff nodes.
+     - serious
+     - A solver setting is adopted only where the M = 16 and M = 64 gains and the offset mean stay within
+       0.1% at tt and ss_cold.
+     - The comparisons in the design notes. None was adopted: reltol 1e-3 moved the M = 16 gain by 0.13%,
+       and ngspice's trtol of 7 in place of the 1 it forces on XSPICE decks moved it by 0.34% at ss_cold.
+   * - R10
+     - Removing every 1/f source but the follower's lifts the noise ratio only from 1.84 to about 1.89.
+     - serious
+     - The follower's geometry is at its optimum; the other 1/f sources are tried in turn.
+     - The table of 1/f and white variance by device group (``doc/noise_groups.rst``, made by
+       ``make noise-table``). The recorded attempts come with the model.
+   * - R11
+     - At 2 uA the follower's column time constant is 63 to 83 ns against 25 ns.
+     - serious
+     - The follower's current is not a lever.
+     - The column time constant printed by the pixel_dc design bench.
+   * - m11
+     - Moving the column reading instant changed the gain, because phase edges kick the column.
+     - minor
+     - The column is read at clock 13 of each integrated sample, where it is quiet.
+     - ``tests/test_read_measure.py`` with a column kicked at every phi_1d edge; the read benches print
+       ``cms_gain_clock12``, which was within 0.06% of ``cms_gain`` (read_m16 and read_m64 at tt and ss_cold).
+   * - m12
+     - The offset's 3 sigma is near the numerical floor of a read.
+     - minor
+     - The offset bench is also run once with mismatch off.
+     - -0.0110 mV with mismatch off (offset at tt, schematic), recorded in the design notes.
+   * - m13
+     - A change to the integrator OTA after it is drawn means drawing it again.
+     - minor
+     - The noise table by device group is made before int_core is drawn.
+     - ``doc/noise_groups.rst``: the integrator OTA is 1.8% to 2.2% of the M = 64 variance.

@@ -18,7 +18,7 @@ above. Every MOS device is sg13_hv (3.3 V) and every capacitor is cap_cmim. A Sy
                              |
                           bias_gen  <- IBIAS: column sink, preamp and integrator tails
 
- cms_sequencer (RTL) -- 1.2 V phases --> phase_driver x12 -- 3.3 V phase and complement --> every switch
+ cms_sequencer (RTL) -- 1.2 V phases --> phase_driver x4, phase_driver_n x4, code_driver x4 -- 3.3 V phases --> every switch
 ```
 
 ## Results
@@ -78,7 +78,7 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 
 | Path | Contents |
 |---|---|
-| `cells/` | one block a file: pixel_sf, column_load, bias_gen, preamp, int_core, hold, phase_driver; `kersamp.spice` ties them into the channel |
+| `cells/` | one block a file: pixel_sf, column_load, bias_gen, preamp, int_core, hold, phase_driver, phase_driver_n, code_driver; `kersamp.spice` ties them into the channel |
 | `rtl/cms_sequencer.sv` | the CMS sequencer |
 | `benches/` | ngspice decks; `benches/cosim/` holds the sequencer's bench wrapper for d_cosim |
 | `tb/` | the sequencer's self-checking testbench and reset test (Icarus) |
@@ -96,9 +96,9 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 | offset | zero-signal read at M = 64 with 20 mismatch samples, referred to the gate by the nominal gain of 16 and the follower's gain from a transfer after the read | offset_m64 |
 | noise | .noise of the sampling and transfer phases through the CMS transfer function | read_noise_m64, read_noise_m128 (stretch) |
 | swing | integrator alone at code 7, a staircase of 0.4 V packets | swing |
-| stability | loop gain of each OTA in each feedback phase, every C2 code (Tian's method) | pm_preamp, pm_integrator |
+| stability | loop gain of each OTA in each feedback phase, every C2 code (Tian's method), with the probe between each OTA and its own cell's network | pm_preamp, pm_integrator |
 | startup | supply ramp from 0 V, sequencer in reset | startup |
-| phase_driver | four drivers replaying one sample slot | phase_gap, phase_delayed_fall |
+| phase_driver | the drivers of phi_1, phi_1d, phi_2 and phi_2d replaying two sample slots | phase_gap, phase_delayed_fall |
 | c2_steps | a few samples at codes 0, 1, 3, 7 and 15 through the channel's code inputs | c2_steps |
 | logic, flow | RTL bench with reference model and reset test; OpenROAD flow at slow and fast corners | logic_bench, logic_reset, flow_* |
 
