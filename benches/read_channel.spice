@@ -65,13 +65,48 @@ Aseq [clk_d rst_n_d start_d l2_d l1_d l0_d]
 .model sequencer d_cosim(simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=0.3n irreversible=1)
 * clamp and phi_r arrive inverted and are inverted back here, so the operating point, which is
 * solved before the sequencer puts out anything, sees the idle state.
-* Edges are 0.5 ns: with 0.2 ns the time step collapses (2.5e-20 s) at the first phase edge.
 Aout [row_rst_d row_tx_d phi_1_d phi_1d_d phi_2_d phi_2d_d hold_rst_d hold_sig_d c2_3_d c2_2_d c2_1_d c2_0_d]
 + [row_rst_o row_tx_o phi_1_o phi_1d_o phi_2_o phi_2d_o hold_rst_o hold_sig_o c2_3_o c2_2_o c2_1_o c2_0_o] to_analog
 Ainverted [clamp_d phi_r_d] [clamp_o phi_r_o] to_analog_inverted
 .model to_analog dac_bridge(out_low=0 out_high={vddl} out_undef={vddl/2} input_load=1f t_rise=0.5n t_fall=0.5n)
 .model to_analog_inverted dac_bridge(out_low={vddl} out_high=0 out_undef={vddl/2} input_load=1f t_rise=0.5n t_fall=0.5n)
 Ab [busy_d done_d] [busy_o done_o] to_analog
+* Each sequencer output also drives a marker bridge through a 20 ps buffer, so every edge has a second
+* breakpoint 20 ps after it starts. ngspice posts a breakpoint where a bridge's ramp starts but not where
+* it ends, so without the marker the first step of an edge can span the whole 0.5 ns ramp, a driver's
+* latch must then flip within one Newton solve, and on one mismatch sample Newton ran away.
+Amark_row_rst row_rst_d row_rst_m marker_delay
+Amark_row_tx row_tx_d row_tx_m marker_delay
+Amark_phi_1 phi_1_d phi_1_m marker_delay
+Amark_phi_1d phi_1d_d phi_1d_m marker_delay
+Amark_phi_2 phi_2_d phi_2_m marker_delay
+Amark_phi_2d phi_2d_d phi_2d_m marker_delay
+Amark_hold_rst hold_rst_d hold_rst_m marker_delay
+Amark_hold_sig hold_sig_d hold_sig_m marker_delay
+Amark_c2_3 c2_3_d c2_3_m marker_delay
+Amark_c2_2 c2_2_d c2_2_m marker_delay
+Amark_c2_1 c2_1_d c2_1_m marker_delay
+Amark_c2_0 c2_0_d c2_0_m marker_delay
+Amark_clamp clamp_d clamp_m marker_delay
+Amark_phi_r phi_r_d phi_r_m marker_delay
+Amarks [row_rst_m row_tx_m phi_1_m phi_1d_m phi_2_m phi_2d_m hold_rst_m hold_sig_m c2_3_m c2_2_m c2_1_m c2_0_m clamp_m phi_r_m]
++ [row_rst_mark row_tx_mark phi_1_mark phi_1d_mark phi_2_mark phi_2d_mark hold_rst_mark hold_sig_mark c2_3_mark c2_2_mark c2_1_mark c2_0_mark clamp_mark phi_r_mark] marker
+Rmark_row_rst row_rst_mark 0 1meg
+Rmark_row_tx row_tx_mark 0 1meg
+Rmark_phi_1 phi_1_mark 0 1meg
+Rmark_phi_1d phi_1d_mark 0 1meg
+Rmark_phi_2 phi_2_mark 0 1meg
+Rmark_phi_2d phi_2d_mark 0 1meg
+Rmark_hold_rst hold_rst_mark 0 1meg
+Rmark_hold_sig hold_sig_mark 0 1meg
+Rmark_c2_3 c2_3_mark 0 1meg
+Rmark_c2_2 c2_2_mark 0 1meg
+Rmark_c2_1 c2_1_mark 0 1meg
+Rmark_c2_0 c2_0_mark 0 1meg
+Rmark_clamp clamp_mark 0 1meg
+Rmark_phi_r phi_r_mark 0 1meg
+.model marker_delay d_buffer(rise_delay=20p fall_delay=20p input_load=1f)
+.model marker dac_bridge(out_low=0 out_high={vddl} out_undef={vddl/2} input_load=1f t_rise=0.5n t_fall=0.5n)
 * each logic line: 1 kohm and 50 fF of wire into its load
 Xbusy busy_o busy logic_wire
 Xdone done_o done logic_wire

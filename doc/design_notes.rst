@@ -185,3 +185,79 @@ The read's signal is about 0.5 fC a sample on charges of about 0.6 pC that every
 truncation error that is small against the charges is not small against the signal. The reads keep
 trtol 1. The halving check at trtol 1 passes: reltol 2.5e-4 gave 15.981 against 15.982 at 5e-4 (read_m16
 at tt, 0.01%), and the 2.5e-4 run no longer stops.
+
+Benches
+-------
+
+**The stability bench had its own copy of the networks.** It wired the OTAs into its own C1, C2 bank,
+switches and hold, so a change to int_core or preamp did not reach it. The preamp is now split like
+int_core into preamp_ota and preamp_network, and the bench instantiates both halves of each cell and
+the hold, with the probe between each OTA's output and its network. The copy had matched int_core but
+left out the 30 fF wire from int_core to the hold, and had 70 fF on pre where the channel has 50 fF.
+With the channel's wires and the first switches the worst margins were 82.9 degrees for the preamp
+(clamp) and 68.9 degrees for the integrator (reset at code 0), both at ff_hot. Breaking the loops at
+the OTA inputs instead gave the same margins within 0.25 degree at tt. The planted fault that removes
+the integrator OTA's output capacitor still drops pm_integrator to 45 to 48 degrees at every corner.
+
+**First operating point of the stability bench.** With every phase source at 0 V, every switch was
+open, and the operating point converged only because each switch was a transmission gate with its
+PMOS half on. With lone NMOS switches it fell back to a transient solution. The bench now starts in
+the reset state with the clamp closed.
+
+**Swing bench operating point.** The swing bench reached its operating point only through ngspice's
+transient fallback. C1 floated because phi_1 and phi_1d started low, and the hold capacitors float for
+the whole run because both strobes stay open. With those given paths Newton still needed gmin stepping
+to find the integrator OTA's cascode bias. phi_1 and phi_1d now start high, the hold outputs start at
+vref with ``.ic``, and the OTA has starting points, so Newton converges directly. swing_v moved by
+0.08 mV (2.098 V at ss_cold with the first switches), so the reset slots had settled the old start.
+
+**Operating point of some mismatch samples with KLU.** With the new switches, offset sample 5 failed its
+operating point with KLU ("trouble with node ibias" after gmin and source stepping). The same deck
+with ngspice's default sparse solver converged through dynamic gmin stepping, and so did the first
+24 us of samples 1 to 12 (a cut offset deck at tt). The read decks now use the default solver.
+
+**Two dark reads agree after the warm-up read.** With the M = 1 warm-up read first, two consecutive dark
+reads at M = 64 gave -0.1504 and -0.1463 mV at the output, 4.0 uV apart against the 16 uV allowed (a
+copy of read_m64 with two dark reads, tt, schematic). The gain read one clock earlier than clock 13
+(``cms_gain_clock12``) was within 0.06% of the gain at clock 13 in every read run here.
+
+**The FD drift is charge that the simulator loses at the floating gate.** The FD rises by about
+0.2 uV/us during a read (fd_move_pct 0.18% to 0.88% at M = 16 and 64, schematic). We split it with a
+0 V probe between the FD model and the channel's fd port and the bench model's own currents saved (a
+copy of an M = 4 read, tt, first circuit). The bench model puts in about 1e-14 of the charge behind the
+rise, and an ``.op`` of the pixel at the read bias gives every gate-current term of the follower as
+zero: the kit's hv NMOS has gate tunnelling and gate-induced leakage switched off. In quiet stretches
+with no edges the FD does not move at all. Each sampling slot leaves about 1.2e-3 electrons on the
+gate, and a pixel-only deck whose column is kicked four times a slot through 0.6 fF showed that this
+charge follows the Newton tolerances, not the time step: 0.023 electrons a slot at reltol 5e-4 or
+1e-3, 0.003 at reltol 1e-4 with abstol 1e-15 on the same 806 time points, and 0.0003 at reltol 1e-6.
+Our reading is that a device's charge from its last Newton evaluation and the accepted node voltages
+differ by a little at every edge, and a node with no DC path never gives it back. We did not instrument
+ngspice to confirm it. Nothing in the channel or in the FD model causes it, so nothing is changed, and
+fd_droop stays open: a figure near 0.01% would need tolerances that a read cannot run in (reltol 1e-4
+with abstol 1e-15 did not finish 5 us of a read in 25 CPU minutes).
+
+**Offset sample 15 stopped in Newton, not on close breakpoints.** The stall of the first circuit at
+3.28155 us was the clock edge where phi_2 and phi_2d rise, plus the sequencer model's 0.3 ns delay. A
+breakpoint is posted where a bridge's ramp starts but not where it ends, and the first step after it
+was 0.69 ns, longer than the 0.5 ns ramp, so the drivers' latches had to flip inside one step. A
+Verilog-A monitor compiled with OpenVAF showed the phi_2d driver's latch nodes run to tens of kV by the
+twelfth iteration and every node to NaN by the thirty-first, and ngspice then cut the step down to
+2e-19 s from that NaN start. In sample 14 the first step after each of the 21 edges in 4 us was
+rejected too, but stayed finite. A trial that gave every sequencer edge a second breakpoint 20 ps in
+(a marker bridge behind a 20 ps buffer) let all 20 samples pass their first 4 us, against 19 of 20
+without it, at no extra cost.
+
+Noise by device group
+---------------------
+
+The table below splits the channel's .noise estimate at M = 4 and M = 64 by device group at every
+corner. It is made by ``make noise-table`` from the noise_groups bench, and the groups add up to the
+noise bench's own total. The integrator OTA is 1.8% to 2.2% of the variance at M = 64 (10 to 13 uV)
+and mostly white, so it lowers the M = 4 over M = 64 ratio if anything, and it is not changed before
+the layout. After the follower, which is 89% of the 1/f at M = 64, the largest 1/f sources are the
+preamp's input pair and its PMOS mirror (M8 and M9), then the bias generator and the column load.
+The bias generator is also the largest white source after the follower and the kT/C terms.
+
+.. include:: noise_groups.rst
+
