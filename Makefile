@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kersamp.toml
 
-.PHONY: all read check test signoff pending cputime noise-table clean
+.PHONY: all read check test signoff pending cputime noise-table crossings clean
 
 all: cosim
 
@@ -36,6 +36,12 @@ noise-table:
 	$(SIGNOFF) sim $(CONFIG) noise_groups -j 2 --corner tt,ss_cold,ss_hot,ff_hot
 	$(PYTHON) -m kersamp.noise_groups $(NOISE_GROUPS)/tt/noise_groups.json $(NOISE_GROUPS)/ss_cold/noise_groups.json \
 	    $(NOISE_GROUPS)/ss_hot/noise_groups.json $(NOISE_GROUPS)/ff_hot/noise_groups.json --out doc/noise_groups.rst
+
+# Each block's shortest bench and read_m16 at the crossings of the specification's ranges, outside CI;
+# rewrites doc/crossings.rst whatever the verdict
+crossings: cosim
+	-$(SIGNOFF) run crossings/crossings.toml -j 4
+	$(PYTHON) -m kersamp.crossings --out doc/crossings.rst
 
 clean:
 	rm -rf build

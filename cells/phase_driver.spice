@@ -2,8 +2,8 @@
 
 * A latch with weak pull-ups takes the level, and one inverter a side drives the load. There is no
 * input inverter: the clear device has its gate at vddl and its source on in, so in pulls net_y
-* down when low. Every device is counted because the drivers are most of the channel's simulation
-* time, and fewer stages also mean fewer sharp internal edges at each phase edge.
+* down when low. The drivers were most of the channel's simulation time, so the cell is kept to two
+* switching stages and eight devices.
 .subckt phase_driver in out out_b vddl vdd vss
 
 * latch

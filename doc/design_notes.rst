@@ -246,7 +246,13 @@ twelfth iteration and every node to NaN by the thirty-first, and ngspice then cu
 2e-19 s from that NaN start. In sample 14 the first step after each of the 21 edges in 4 us was
 rejected too, but stayed finite. A trial that gave every sequencer edge a second breakpoint 20 ps in
 (a marker bridge behind a 20 ps buffer) let all 20 samples pass their first 4 us, against 19 of 20
-without it, at no extra cost.
+without it, at no extra cost. The read benches now have the marker. It moved the M = 16 gain at tt
+from 15.982 to 15.949 (0.21%, read_m16, new circuit, schematic), because the driver edges are now
+resolved from their start instead of being crossed in one step, and with it halving reltol to 2.5e-4
+moves that gain by 0.06% (15.958). Without the marker the halving check also held (15.982 against
+15.981), so the two bench forms disagree by more than either one's own tolerance: the edges carry a
+numerical uncertainty of about 0.2% in the gain, which is well inside the 2% of the gain rows but not
+inside the 0.1% asked of a solver setting.
 
 Noise by device group
 ---------------------

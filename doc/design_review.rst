@@ -77,7 +77,7 @@ Findings on the plan
      - 1% of the 16 mV step is 160 uV, close to reltol times the node voltage.
      - minor
      - The read benches tighten reltol and vntol until halving them moves the gain by less than 0.1%.
-     - The read benches run at 5e-4: 2.5e-4 gave 15.981 against 15.982 (read_m16 at tt, schematic, 0.01%).
+     - The read benches run at 5e-4: 2.5e-4 gave 15.958 against 15.949 (read_m16 at tt, schematic, 0.06%).
        The same check at ss_cold and M = 64 has not been run.
    * - m3
      - The bootstrapped follower drives the column with about gm / G_nSF, so the column time constant is 45
