@@ -212,9 +212,13 @@ vref with ``.ic``, and the OTA has starting points, so Newton converges directly
 0.08 mV (2.098 V at ss_cold with the first switches), so the reset slots had settled the old start.
 
 **Operating point of some mismatch samples with KLU.** With the new switches, offset sample 5 failed its
-operating point with KLU ("trouble with node ibias" after gmin and source stepping). The same deck
-with ngspice's default sparse solver converged through dynamic gmin stepping, and so did the first
-24 us of samples 1 to 12 (a cut offset deck at tt). The read decks now use the default solver.
+operating point with KLU ("trouble with node ibias" after gmin and source stepping). With ngspice's
+default sparse solver the operating point of every one of the 20 samples converged (the offset deck
+cut to 0.3 us, tt), and with KLU sample 5 failed again; a nodeset on ibias saved sample 5 but failed
+samples 14 and 18. The sparse solver is slower, though: an M = 16 read at ss_cold took 657 to 686 s
+with it against 424 s with KLU, and the gains agreed within 0.03% (15.941 and 15.945, with the edge
+marker). The offset bench, which runs the mismatch samples at tt, uses the default solver, and the
+read decks, which run at the nominal corners, add KLU.
 
 **Two dark reads agree after the warm-up read.** With the M = 1 warm-up read first, two consecutive dark
 reads at M = 64 gave -0.1504 and -0.1463 mV at the output, 4.0 uV apart against the 16 uV allowed (a
