@@ -40,7 +40,7 @@ noise-table:
 # Each block's shortest bench and read_m16 at the crossings of the specification's ranges, outside CI;
 # rewrites doc/crossings.rst whatever the verdict
 crossings: cosim
-	-$(SIGNOFF) run crossings/crossings.toml -j 4
+	-$(SIGNOFF) run crossings/crossings.toml -j 3
 	$(PYTHON) -m kersamp.crossings --out doc/crossings.rst
 
 clean:

@@ -258,6 +258,13 @@ moves that gain by 0.06% (15.958). Without the marker the halving check also hel
 numerical uncertainty of about 0.2% in the gain, which is well inside the 2% of the gain rows but not
 inside the 0.1% asked of a solver setting.
 
+**The M = 128 read is slow at code 15.** With every C2 group in, a sampling slot costs several times
+what it costs at code 7: the first 30 us of read_m128 had not finished after 10 minutes, against 160 s for
+read_m64 (tt, schematic), and the whole read ran past its 50 minutes in the CI run. At code 15 every
+code line is high, where the code driver holds it only through its weak latch PMOS, and the 8-unit
+group's switch gates are the largest load on any code line. Those lines are the first suspect; the
+cause is not found yet.
+
 Noise by device group
 ---------------------
 

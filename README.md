@@ -26,34 +26,37 @@ above. Every MOS device is sg13_hv (3.3 V) and every capacitor is cap_cmim. A Sy
 Figures from the schematics (no block is drawn yet), simulated in ngspice 45 with the kit's models. The
 noise figures are .noise estimates passed through the CMS transfer function and referred to the
 follower gate. Each figure names the bench that made it; "all corners" means tt, ss_cold, ss_hot and ff_hot.
-The figures come from one clean-clone run of `make check` on an 8-core machine. The whole table is renewed
+The figures come from one clean-clone run of `make check` on an 8-core machine (commit cb77ec7). The whole table is renewed
 by `make check`, whose signoff run writes `build/signoff/kersamp/spec/table.md`.
 
 | Figure | Limit | Result | Run, source |
 |---|---|---|---|
-| CMS gain at M = 64, typical corner (read_typical) | 15.68 to 16.32 | 16.03 | read_m64 at tt, schematic |
-| CMS gain at M = 64, every corner | 15.68 to 16.32 | 15.96 to 16.03 | read_m64 at all corners, schematic |
-| CMS gain at M = 16, every corner | 15.68 to 16.32 | 15.95 to 16.07 | read_m16 at all corners, schematic |
-| Packet read at M = 64, tt | 20 electrons | 19.97 electrons | read_m64 at tt, schematic |
-| Read noise at M = 64 | at most 90 uVrms | 68.5 (ss_cold) to 82.4 (ss_hot) | noise at all corners, schematic, .noise estimate |
-| Read noise at M = 4 over M = 64 | at least 2.0 | 1.84 to 1.97 (not met) | noise at all corners, schematic, .noise estimate; the model's row is not built |
-| Read noise at M = 128 (stretch) | at most 70 uVrms | 65.3 to 78.6 | noise at all corners, schematic, .noise estimate |
+| CMS gain at M = 64, typical corner (read_typical) | 15.68 to 16.32 | 15.96 | read_m64 at tt, schematic |
+| CMS gain at M = 64, every corner | 15.68 to 16.32 | 15.88 to 15.97 | read_m64 at all corners, schematic |
+| CMS gain at M = 16, every corner | 15.68 to 16.32 | 15.93 to 15.97 | read_m16 at all corners, schematic |
+| Packet read at M = 64, tt | 20 electrons | 20.02 electrons | read_m64 at tt, schematic |
+| Read noise at M = 64 | at most 90 uVrms | 68.6 (ss_cold) to 82.5 (ss_hot) | noise at all corners, schematic, .noise estimate |
+| Read noise at M = 4 over M = 64 | at least 2.0 | 1.85 to 1.97 (not met) | noise_groups at all corners, schematic, .noise estimate; the model's row is not built |
+| Read noise at M = 128 (stretch) | at most 70 uVrms | 65.4 to 78.7 | noise at all corners, schematic, .noise estimate |
 | Integrator swing at ss_cold | at least 1.0 V | 2.10 V | swing at ss_cold, schematic |
 | Phase margin, preamp | at least 60 deg | 82.9 deg | stability at all corners, schematic |
-| Phase margin, integrator, every code | at least 60 deg | 68.1 deg | stability at all corners, schematic |
+| Phase margin, integrator, every code | at least 60 deg | 70.3 deg | stability at all corners, schematic |
 | Start-up to 1% | at most 20 us | 1.09 us | startup at all corners, schematic |
-| Residual offset at M = 64, mean and 3 sigma | within 0.5 mV | not measured: sample 15 of 20 stopped in ngspice; the other 19 give -0.007 mV mean, 3 sigma bounds -0.012 and -0.001 mV | offset, 20 mismatch samples at tt, schematic |
-| Channel power at tt, 3.3 V | at most 0.6 mW | 0.286 mW | read_m64 at tt, schematic |
+| Residual offset at M = 64, mean and 3 sigma | within 0.5 mV | -0.0119 mV mean, 3 sigma bounds -0.0179 and -0.0060 mV; -0.0109 mV with mismatch off | offset, 20 mismatch samples at tt, schematic |
+| Channel power at tt, 3.3 V | at most 0.6 mW | 0.285 mW | read_m64 at tt, schematic |
 | Model against transistors | within 1% | not built | |
 | Full M = 128 read (stretch) | at most 140 us | not measured: the run hit its 50-minute limit; the sequencer's schedule of 352 + 64 M clocks gives 133.5 us | read_m128 at tt, schematic |
 | Hold flatness across phi_R (own row) | at most 160 uV | 0.7 uV or less | read_m64 at all corners, schematic |
-| FD movement in an M = 128 read (own row) | at most 0.01% | 0.18% to 0.68% in the M = 16 and M = 64 reads (not met); read_m128 hit its time limit | read_m16 and read_m64 at all corners, schematic |
-| Phase gap, fall to next rise (own row) | at least 15 ns | 30.3 ns | phase_driver at all corners, schematic |
-| phi to phi_d fall (own row) | at least 5 ns | 14.7 ns | phase_driver at all corners, schematic |
-| C2 step against C1 / C2, codes 0 to 15 (own row) | within 2% | -0.65% to -0.18% | c2_steps at all corners, schematic |
+| FD movement in an M = 128 read (own row) | at most 0.01% | 0.17% to 0.88% in the M = 16 and M = 64 reads (not met, numerical); read_m128 hit its time limit | read_m16 and read_m64 at all corners, schematic |
+| Phase gap, fall to next rise (own row) | at least 15 ns | 29.8 ns | phase_driver at all corners, schematic |
+| phi to phi_d fall (own row) | at least 5 ns | 14.6 ns | phase_driver at all corners, schematic |
+| C2 step against C1 / C2, codes 0 to 15 (own row) | within 2% | -1.02% to -0.42% | c2_steps at all corners, schematic |
 | Sequencer bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | logic, Icarus |
 | Sequencer setup and hold slack, 5% derate | at least 0 | 11.18 ns and 0.186 ns | flow, OpenROAD at slow and fast corners |
 | Routed sequencer violations | 0 | 0 | flow |
+
+Every row above except the M = 128 read also holds at the five crossings of `make crossings` (sf at 3.6 V
+and -20 C, fs and ff at 3.0 V and 85 C, tt with the passives at wcs and bcs; `doc/crossings.rst`).
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending` with their
 reasons and best figures. CI prints that list.
@@ -63,10 +66,14 @@ reasons and best figures. CI prints that list.
 Two commands do all the set-up on a fresh machine with the tools below:
 
 - `make read` builds the sequencer's co-simulation library and runs one M = 64 read at the typical corner:
-  a dark read, then a 20-electron packet. It prints the packet in electrons (`packet_e`), the CMS gain from
-  the column line (`cms_gain`) and the other figures of the read. The read takes about 20 minutes on one core.
+  a warm-up read at M = 1, a dark read, then a 20-electron packet. It prints the packet in electrons
+  (`packet_e`), the CMS gain from the column line (`cms_gain`) and the other figures of the read. The read
+  takes about 10 minutes on one core of an idle machine.
 - `make check` runs what CI runs: the unit tests, then `signoff run signoff/kersamp.toml`, and prints
   the CPU time of every bench run. `make pending` prints the open items, as CI does after the check.
+- `make noise-table` writes the read noise by device group at every corner (`doc/noise_groups.rst`), and
+  `make crossings` runs each block's shortest bench and read_m16 at the crossings of the specification's
+  ranges (`doc/crossings.rst`). Neither is part of CI.
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with
 OpenROAD-flow-scripts (`$FLOW_HOME`), the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy,
@@ -91,9 +98,9 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 
 | Bench | What it does | Rows |
 |---|---|---|
-| read_m64, read_m16 | dark read then a 20-electron read through the sequencer; gain from the column step col_rst - col_sig at the sampling instants | read_typical, cms_gain_m64, read_m16, power, hold_flat |
-| read_m128 | one M = 128 pair of reads | read_time_m128 (stretch), fd_droop |
-| offset | zero-signal read at M = 64 with 20 mismatch samples, referred to the gate by the nominal gain of 16 and the follower's gain from a transfer after the read | offset_m64 |
+| read_m64, read_m16 | a warm-up read at M = 1, a dark read, then a 20-electron read through the sequencer; gain from the column step col_rst - col_sig, read at clock 13 of each integrated sample | read_typical, cms_gain_m64, read_m16, power, hold_flat |
+| read_m128 | a warm-up read, then one M = 128 packet read | read_time_m128 (stretch), fd_droop |
+| offset | a warm-up read, then a zero-signal read at M = 64 with 20 mismatch samples, referred to the gate by the nominal gain of 16 and the follower's gain from a transfer after the read | offset_m64 |
 | noise | .noise of the sampling and transfer phases through the CMS transfer function | read_noise_m64, read_noise_m128 (stretch) |
 | swing | integrator alone at code 7, a staircase of 0.4 V packets | swing |
 | stability | loop gain of each OTA in each feedback phase, every C2 code (Tian's method), with the probe between each OTA and its own cell's network | pm_preamp, pm_integrator |
