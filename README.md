@@ -55,8 +55,9 @@ by `make check`, whose signoff run writes `build/signoff/kersamp/spec/table.md`.
 | Sequencer setup and hold slack, 5% derate | at least 0 | 11.18 ns and 0.186 ns | flow, OpenROAD at slow and fast corners |
 | Routed sequencer violations | 0 | 0 | flow |
 
-Every row above except the M = 128 read also holds at the five crossings of `make crossings` (sf at 3.6 V
-and -20 C, fs and ff at 3.0 V and 85 C, tt with the passives at wcs and bcs; `doc/crossings.rst`).
+At the five crossings of `make crossings` (sf at 3.6 V with vddl 1.08 V and -20 C, fs and ff at 3.0 V and
+85 C, tt with the passives at wcs and bcs) the phase gaps, both phase margins, start-up, swing, the M = 16
+gain and hold flatness all held their limits (schematic, `doc/crossings.rst`).
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending` with their
 reasons and best figures. CI prints that list.
