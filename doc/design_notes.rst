@@ -223,7 +223,7 @@ read decks, which run at the nominal corners, add KLU.
 **Two dark reads agree after the warm-up read.** With the M = 1 warm-up read first, two consecutive dark
 reads at M = 64 gave -0.1504 and -0.1463 mV at the output, 4.0 uV apart against the 16 uV allowed (a
 copy of read_m64 with two dark reads, tt, schematic). The gain read one clock earlier than clock 13
-(``cms_gain_clock12``) was within 0.06% of the gain at clock 13 in every read run here.
+(``cms_gain_clock12``) was 0.05% to 0.09% above the gain at clock 13 in every read of the CI run of cb77ec7.
 
 **The FD drift is charge that the simulator loses at the floating gate.** The FD rises by about
 0.2 uV/us during a read (fd_move_pct 0.18% to 0.88% at M = 16 and 64, schematic). We split it with a

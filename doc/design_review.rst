@@ -194,7 +194,7 @@ Findings on the revised plan
      - minor
      - The column is read at clock 13 of each integrated sample, where it is quiet.
      - ``tests/test_read_measure.py`` with a column kicked at every phi_1d edge; the read benches print
-       ``cms_gain_clock12``, which was within 0.06% of ``cms_gain`` (read_m16 and read_m64 at tt and ss_cold).
+       ``cms_gain_clock12``, which was 0.05% to 0.09% above ``cms_gain`` (read_m16 and read_m64 at every corner in the CI run of cb77ec7).
    * - m12
      - The offset's 3 sigma is near the numerical floor of a read.
      - minor
