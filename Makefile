@@ -3,23 +3,24 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kersamp.toml
 
-.PHONY: all read check test signoff pending cputime noise-table crossings clean
+.PHONY: all read check test signoff pending cputime noise-table crossings clean layout extracted
 
 all: cosim
 
 include Makefile.cosim
 
 # One M = 64 read at the typical corner: dark read, then a 20-electron packet
-read: cosim
+read: cosim extracted
 	$(SIGNOFF) sim $(CONFIG) read_m64 --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # What CI runs. The CPU table is printed whatever the verdict and gates nothing.
-check: cosim test
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
-	$(PYTHON) -m kersamp.cputime --run build/signoff/kersamp || echo "CPU table incomplete"; \
+check: cosim extracted test
+	@status=0; $(SIGNOFF) run signoff/int_core.toml || status=$$?; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	$(PYTHON) -m kersamp.cputime --run build/signoff/kersamp build/signoff/int_core || echo "CPU table incomplete"; \
 	exit $$status
 
 pending:
@@ -28,20 +29,29 @@ pending:
 
 # CPU time of every bench run of the last signoff run; rewrites doc/cpu_time.rst
 cputime:
-	$(PYTHON) -m kersamp.cputime --run build/signoff/kersamp --out doc/cpu_time.rst
+	$(PYTHON) -m kersamp.cputime --run build/signoff/kersamp build/signoff/int_core --out doc/cpu_time.rst
 
-# Read noise by device group at every corner; rewrites doc/noise_groups.rst
+# Read noise by device group at every corner, on the schematic, whose device names the groups use; rewrites doc/noise_groups.rst
 NOISE_GROUPS := build/signoff/kersamp.sim.noise_groups/spec/noise_groups
 noise-table:
-	$(SIGNOFF) sim $(CONFIG) noise_groups -j 2 --corner tt,ss_cold,ss_hot,ff_hot
+	$(SIGNOFF) sim $(CONFIG) noise_groups --schematic -j 2 --corner tt,ss_cold,ss_hot,ff_hot
 	$(PYTHON) -m kersamp.noise_groups $(NOISE_GROUPS)/tt/noise_groups.json $(NOISE_GROUPS)/ss_cold/noise_groups.json \
 	    $(NOISE_GROUPS)/ss_hot/noise_groups.json $(NOISE_GROUPS)/ff_hot/noise_groups.json --out doc/noise_groups.rst
 
 # Each block's shortest bench and read_m16 at the crossings of the specification's ranges, outside CI;
 # rewrites doc/crossings.rst whatever the verdict
-crossings: cosim
+crossings: cosim extracted
 	-$(SIGNOFF) run crossings/crossings.toml -j 3
 	$(PYTHON) -m kersamp.crossings --out doc/crossings.rst
+
+# int_core layout: build/layout/int_core.gds and doc/int_core_layout.png, with the kit's PCells
+layout:
+	"$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module}" layout/int_core.py
+
+# int_core extracted by signoff, then its fingers merged for the channel's reads
+extracted: layout
+	$(SIGNOFF) extract signoff/int_core.toml int_core
+	$(PYTHON) -m kersamp.merge_fingers build/extracted/int_core.spice --out build/extracted/int_core_merged.spice
 
 clean:
 	rm -rf build

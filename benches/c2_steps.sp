@@ -57,7 +57,8 @@ Xfd fd rst tx vdd fd_model electrons=800
 .nodeset v(xk.c2_0_b)={vdd} v(xk.c2_1_b)={vdd} v(xk.c2_2_b)={vdd} v(xk.c2_3_b)={vdd}
 
 * The FD, C1 and the hold capacitors have no DC path in the operating point: start them at their idle levels.
-.ic v(fd)={vdd-0.5} v(vh_rst)={vref_level} v(vh_sig)={vref_level} v(xk.xint.xnet.c1l)={vref_level} v(xk.xint.xnet.c1r)={vref_level}
+* int_core is simulated extracted and flat, so C1's plates are its nets xnet_c1l and xnet_c1r.
+.ic v(fd)={vdd-0.5} v(vh_rst)={vref_level} v(vh_sig)={vref_level} v(xk.xint.xnet_c1l)={vref_level} v(xk.xint.xnet_c1r)={vref_level}
 Xk fd sel vref ibias vh_rst vh_sig clamp_l phi_r_l phi_1_l phi_1d_l phi_2_l phi_2d_l hold_rst_l hold_sig_l
 + c2_0_l c2_1_l c2_2_l c2_3_l vddl vdd 0 kersamp
 Cadc_rst vh_rst 0 50f

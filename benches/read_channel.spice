@@ -147,7 +147,8 @@ Cadc_sig vh_sig 0 50f
 .nodeset v(xk.c2_0_b)={vdd} v(xk.c2_1_b)={vdd} v(xk.c2_2_b)={vdd} v(xk.c2_3_b)={vdd}
 
 * The FD, C1 and the hold capacitors have no DC path in the operating point: start them at their idle levels.
-.ic v(fd)={vdd-0.5} v(vh_rst)={vref_level} v(vh_sig)={vref_level} v(xk.xint.xnet.c1l)={vref_level} v(xk.xint.xnet.c1r)={vref_level}
+* int_core is simulated extracted and flat, so C1's plates are its nets xnet_c1l and xnet_c1r.
+.ic v(fd)={vdd-0.5} v(vh_rst)={vref_level} v(vh_sig)={vref_level} v(xk.xint.xnet_c1l)={vref_level} v(xk.xint.xnet_c1r)={vref_level}
 
 .save v(xk.col) v(fd) v(start) v(tx) v(xk.phi_1d) v(xk.phi_r) v(xk.hold_rst) v(xk.hold_sig) v(vh_rst) v(vh_sig)
 + v(vdd_src) v(vddl_src) v(vref_src) i(vdd) i(vddl) i(vref)

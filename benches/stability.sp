@@ -1,7 +1,10 @@
 Kersamp OTA loop gain in every feedback phase
-.include ../cells/preamp.spice
-.include ../cells/int_core.spice
-.include ../cells/hold.spice
+* python3 -m kersamp.stability_bench writes the corner and the cells, with int_core's probed copy
+* int_core_probed, into the run folder and runs this deck there. To run it by hand at tt on the schematics:
+*   python3 -m kersamp.stability_bench --write build/stability
+*   cd build/stability && ngspice ../../benches/stability.sp
+.include stability_corner.spice
+.include stability_cells.spice
 
 * supplies, reference and bias
 Vsup vdd_s 0 {vdd}
@@ -62,8 +65,10 @@ Vcol col_s 0 {vdd-1.7}
 Rcol col_s col 8k
 Ccol col 0 2p
 
-* Each loop is broken at its OTA's output, between the OTA and the network of the same cell, so the
-* bench copies no part of a cell. C1 hangs on the preamp output as in the channel.
+* The preamp's loop is broken at its OTA's output, between the OTA and the network of the same cell.
+* The integrator's loop is broken inside int_core at the gate of the OTA's inverting input, a purely
+* capacitive point: int_core_probed keeps the network on vg and puts the input device's gates on vg_ota.
+* C1 hangs on the preamp output as in the channel.
 
 * preamp
 Xpre_ota vref inn pre_ota ib_pre vdd 0 preamp_ota
@@ -73,11 +78,10 @@ Xpre_net col inn pre clamp clamp_b vdd 0 preamp_network
 Cw_pre pre 0 30f $ channel wire, preamp to int_core
 
 * integrator
-Xint_ota vref vg out_ota ib_int vdd 0 integrator_ota
-Vprobe_int out_ota out dc 0 ac 0
-Iinj_int 0 out_ota dc 0 ac 0
-Xint_net pre out vref vg phi_r phi_1 phi_1d phi_1d_b phi_2 phi_2d
-+ c2_0 c2_0_b c2_1 c2_1_b c2_2 c2_2_b c2_3 c2_3_b vdd 0 sc_network
+Xint pre out vref phi_r phi_1 phi_1d phi_1d_b phi_2 phi_2d
++ c2_0 c2_0_b c2_1 c2_1_b c2_2 c2_2_b c2_3 c2_3_b ib_int vdd 0 vg vg_ota int_core_probed
+Vprobe_int vg vg_ota dc 0 ac 0
+Iinj_int 0 vg dc 0 ac 0
 Cw_out out 0 30f $ channel wire, int_core to hold
 
 * hold and the ADC inputs
@@ -96,14 +100,17 @@ Rdc_hr vh_rst vref 1e9 noisy=0
 Rdc_hs vh_sig vref 1e9 noisy=0
 
 * Starting points for the operating point. Without them every run falls back to gmin stepping,
-* which makes the run about ten times longer.
-.nodeset v(pre)=1.2 v(pre_ota)=1.2 v(inn)=1.2 v(out)=1.2 v(out_ota)=1.2 v(vg)=1.2 v(ib_pre)=0.78 v(ib_int)=0.78
+* which makes the run about ten times longer. vg_ota must get none of its own, because with one the
+* operating point of the extracted core failed in the preamp's transfer phase at tt.
+.nodeset v(pre)=1.2 v(pre_ota)=1.2 v(inn)=1.2 v(out)=1.2 v(vg)=1.2 v(ib_pre)=0.78 v(ib_int)=0.78
 .nodeset v(xpre_ota.tail)=0.4 v(xpre_ota.x1)=0.76 v(xpre_ota.x2)=0.76 v(xpre_ota.x16)=0.76 v(xpre_ota.vcn)=1.69
 .nodeset v(xpre_ota.vcp)={vdd-1.1} v(xpre_ota.m1)={vdd-0.88} v(xpre_ota.y1)={vdd-0.28} v(xpre_ota.y2)={vdd-0.28}
 .nodeset v(xpre_ota.y12)={vdd-0.28} v(xpre_ota.y14)={vdd-0.28}
-.nodeset v(xint_ota.tail)=0.41 v(xint_ota.x1)=0.7 v(xint_ota.x2)=0.7 v(xint_ota.x16)=0.7 v(xint_ota.vcn)=1.57
-.nodeset v(xint_ota.vcp)={vdd-1.08} v(xint_ota.m1)={vdd-0.72} v(xint_ota.y1)={vdd-0.29} v(xint_ota.y2)={vdd-0.29}
-.nodeset v(xint_ota.y12)={vdd-0.28} v(xint_ota.y14)={vdd-0.28}
+* Starting points of the integrator OTA's inner nets. The schematic and the extracted core name them
+* differently (xota.tail, xota_tail), so int_core_probed sets each net NET itself from int_NET.
+.param int_tail=0.41 int_x1=0.7 int_x2=0.7 int_x16=0.7 int_vcn=1.57
+.param int_vcp={vdd-1.08} int_m1={vdd-0.72} int_y1={vdd-0.29} int_y2={vdd-0.29}
+.param int_y12={vdd-0.28} int_y14={vdd-0.28}
 
 .control
 set units=degrees
@@ -283,7 +290,8 @@ foreach phase reset reset_c1 transfer transfer_hold hold hold_strobe
     ac $sweep
     alter iinj_int acmag = 0
 
-    let tv = -{$first}.v(out_ota)/{$first}.v(out)
+    * The probe's positive side is vg, where the loop returns, and the OTA's gate side is driven.
+    let tv = -{$first}.v(vg)/{$first}.v(vg_ota)
     let forward = i(vprobe_int)
     let ti = (1 - forward)/forward
     let loop = (tv*ti - 1)/(tv + ti + 2)

@@ -50,8 +50,9 @@ let ib_int = v(xk.ib_int)
 let pgate = v(xk.xbias.pgate)
 let pre_vcn = v(xk.xpre.xota.vcn)
 let pre_vcp = v(xk.xpre.xota.vcp)
-let int_vcn = v(xk.xint.xota.vcn)
-let int_vcp = v(xk.xint.xota.vcp)
+* int_core is extracted and flat: its OTA's nets are xota_vcn and xota_vcp
+let int_vcn = v(xk.xint.xota_vcn)
+let int_vcp = v(xk.xint.xota_vcp)
 let pre = v(xk.pre)
 let out = v(xk.out)
 set wr_singlescale

@@ -64,9 +64,10 @@ Cadc_sig vh_sig 0 50f
 * Starting points for the operating point. Without them Newton fails from its zero start and only
 * gmin stepping finds the bias of the OTA's cascodes.
 .nodeset v(out)=1.2 v(xdut.vg)=1.2 v(ib)=0.78
-.nodeset v(xdut.xota.tail)=0.41 v(xdut.xota.x1)=0.7 v(xdut.xota.x2)=0.7 v(xdut.xota.x16)=0.7 v(xdut.xota.vcn)=1.57
-.nodeset v(xdut.xota.vcp)={vdd-1.08} v(xdut.xota.m1)={vdd-0.72} v(xdut.xota.y1)={vdd-0.29} v(xdut.xota.y2)={vdd-0.29}
-.nodeset v(xdut.xota.y12)={vdd-0.28} v(xdut.xota.y14)={vdd-0.28}
+* int_core is extracted and flat, so its OTA's nets are xota_tail and so on
+.nodeset v(xdut.xota_tail)=0.41 v(xdut.xota_x1)=0.7 v(xdut.xota_x2)=0.7 v(xdut.xota_x16)=0.7 v(xdut.xota_vcn)=1.57
+.nodeset v(xdut.xota_vcp)={vdd-1.08} v(xdut.xota_m1)={vdd-0.72} v(xdut.xota_y1)={vdd-0.29} v(xdut.xota_y2)={vdd-0.29}
+.nodeset v(xdut.xota_y12)={vdd-0.28} v(xdut.xota_y14)={vdd-0.28}
 
 .options reltol=1e-5 vntol=1e-7
 .tran 2n 34u

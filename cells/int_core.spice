@@ -32,11 +32,6 @@ Xg2 vg out vref c2_1 c2_1_b vdd vss c2_group2
 Xg4 vg out vref c2_2 c2_2_b vdd vss c2_group4
 Xg8 vg out vref c2_3 c2_3_b vdd vss c2_group8
 
-* wiring
-Cw_vg vg vss 20f $ estimated wire, summing node across the bank
-Cw_out out vss 30f $ estimated wire, bank and hold
-Cw_c1l c1l vss 5f $ estimated wire
-Cw_c1r c1r vss 5f $ estimated wire
 .ends sc_network
 
 * One C2 group: both plates switch between the bank (vg, out) and vref
@@ -148,8 +143,4 @@ XM17 x16 vcn tail vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u p
 * output load
 XCc out vss cap_cmim w=18.2u l=18.2u $ one 0.5 pF unit, keeps 70 degrees in reset and hold with no hold capacitor
 
-* wiring
-Cw_out out vss 10f $ estimated wire
-Cw_vcn vcn vss 5f $ estimated wire
-Cw_vcp vcp vss 5f $ estimated wire
 .ends integrator_ota

@@ -186,6 +186,23 @@ truncation error that is small against the charges is not small against the sign
 trtol 1. The halving check at trtol 1 passes: reltol 2.5e-4 gave 15.981 against 15.982 at 5e-4 (read_m16
 at tt, 0.01%), and the 2.5e-4 run no longer stops.
 
+**The M = 128 read was slow because of KLU at code 15.** read_m128 ran into its 50 minutes in CI. Its
+first 30 us took 528 s against 181 s for the same stretch of an M = 64 read, with only 14% more accepted
+points. ``rusage all`` on both cut to 14 us (tt, schematic) showed the cause: 89,272 Newton iterations for
+10,386 points at M = 128 against 28,843 for 9,295 at M = 64, so Newton needed 8.6 iterations a point
+instead of 3.1. The same M = 128 stretch with ngspice's default solver took 28,813 iterations and 44 s,
+and an M = 64 read with the code forced to 15 and KLU took 82,139 iterations. Code 15, where all 16 C2
+units are in, is what KLU solves badly, not the sequencer's M = 128 schedule. read_m128 now uses the
+default solver. At code 7 KLU and the default solver took the same iterations (28,276 and 27,968 at
+ss_cold), so read_m16 and read_m64 keep KLU.
+
+**Trapezoidal integration.** An M = 16 read with ``method=trap`` took 199 s and 36,716 points against
+248 s and 48,452 points with gear, and its gain was 15.962 against 15.951 (0.07%, read_m16 copies at tt,
+schematic, KLU). The dark read moved from -0.037 mV to -0.061 mV at the output, 1.5 uV at the gate. The
+offset mean cannot be held to 0.1% by any solver setting, because it is itself near the numerical floor
+(-0.011 mV with mismatch off), and a 20% saving does not bring the check near its budget, so the reads
+keep gear.
+
 Benches
 -------
 
@@ -258,13 +275,6 @@ moves that gain by 0.06% (15.958). Without the marker the halving check also hel
 numerical uncertainty of about 0.2% in the gain, which is well inside the 2% of the gain rows but not
 inside the 0.1% asked of a solver setting.
 
-**The M = 128 read is slow at code 15.** With every C2 group in, a sampling slot costs several times
-what it costs at code 7: the first 30 us of read_m128 had not finished after 10 minutes, against 160 s for
-read_m64 (tt, schematic), and the whole read ran past its 50 minutes in the CI run. At code 15 every
-code line is high, where the code driver holds it only through its weak latch PMOS, and the 8-unit
-group's switch gates are the largest load on any code line. Those lines are the first suspect; the
-cause is not found yet.
-
 Noise by device group
 ---------------------
 
@@ -277,4 +287,46 @@ preamp's input pair and its PMOS mirror (M8 and M9), then the bias generator and
 The bias generator is also the largest white source after the follower and the kT/C terms.
 
 .. include:: noise_groups.rst
+
+
+Layout of int_core
+------------------
+
+int_core is drawn by ``layout/int_core.py`` (``make layout``) with the kit's PCells and checked in its own
+configuration, ``signoff/int_core.toml``. The C1 and C2 units sit in an array of 8 by 5 cap_cmim units with a
+ring of dummies, and the 17 live units fill a common-centroid block of 3 by 6 in the middle. The switches sit
+under the array in a ptap ring (NMOS) and an ntap ring (the transmission gates' PMOS), and the OTA below them
+has its input pair and NMOS cascodes interdigitated ABBA and its PMOS mirror and cascodes in ABBA groups. The
+OTA's output unit Cc sits beside it. The core is 209 by 185 um, and the extraction adds 68 fF to vg, 98 fF to
+out and 36 to 38 fF to each plate of C1. ``doc/int_core_layout.png`` is written by the same script.
+
+.. image:: int_core_layout.png
+   :width: 600
+
+**Fingers cost a third more run time.** Magic extracts every finger of the OTA's devices as a device of its
+own, so the core went from 43 PSP instances to 82 and the first 14 us of an M = 64 read took 56 s against
+40 s (tt, same iterations). ``make extracted`` therefore merges parallel fingers back into one device with
+their summed width, ng and junction areas (``kersamp/merge_fingers.py``) and drops the dummies, whose plates
+are both on vss. The channel's configuration names that netlist as the core's own extraction. The kit's
+mismatch terms scale with a device's whole area, so a merged device draws the same spread as the
+schematic's ng device.
+
+**Inner nets of the extracted core.** The extraction is flat, so the benches' ``.ic`` on C1's plates and
+the start-up bench's probes of the OTA's bias failed on their hierarchical names. They now use the flat
+names (``xnet_c1l``, ``xota_vcn``), and the crossings configuration runs the extracted core too.
+
+**The swing bench judged the input, not the output.** On the extracted core the swing fell from 2.10 V to
+1.54 V at ss_cold. The staircase first falls with packets 0.4 V below vref at pre and then rises with packets
+0.4 V above it, and the measure compared the falling steps near the bottom with the rising steps at
+mid-scale. The falling steps gain 1.1% more than rising ones at the same output level on the extracted core
+(0.44% on the schematic), so the bottom failed on the sign of the packet. That is the sampling switches
+injecting a little differently at the two input levels, which matters little in a read, where the packets
+at pre are a few mV. The swing is now measured on the rising staircase alone, which crosses the whole range
+with one packet, and the falling steps' gain is printed beside it (``falling_gain_pct``). The extracted core
+gives 2.090 V and the schematic 2.093 V at ss_cold.
+
+**The integrator's planted fault follows the layout.** The fault that leaves out the integrator OTA's output
+unit patched only the schematic, which the channel no longer simulates. It now leaves Cc out of the schematic
+and the layout script together, as a designer who forgot it would, and the fault check rebuilds the layout
+and the extraction in its copy (``make layout extracted``).
 

@@ -20,6 +20,7 @@ COMMAND = re.compile(r"^cpu_s = (\S+)", re.M)
 BUDGET = {
     "c2_steps": (4, 4.0),
     "flow": (1, 3.0),
+    "int_core_step": (4, 0.4),
     "logic": (1, 0.5),
     "model": (4, 1.0),
     "model_gain": (4, 5.0),
@@ -29,7 +30,7 @@ BUDGET = {
     "read_m128": (1, 10.0),
     "read_m16": (4, 4.0),
     "read_m64": (4, 10.0),
-    "stability": (4, 0.5),
+    "stability": (4, 0.6),
     "startup": (4, 0.5),
     "swing": (1, 1.5),
 }
@@ -125,12 +126,16 @@ def budget_table(rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", default="build/signoff/kersamp", help="output folder of the signoff run")
+    parser.add_argument("--run", nargs="+", default=["build/signoff/kersamp"],
+                        help="output folders of the signoff runs")
     parser.add_argument("--out", help="reStructuredText file to write; printed when absent")
     args = parser.parse_args(argv)
-    spec = Path(args.run) / "spec"
-    rows, missing = table(spec)
-    text, total = render(rows, missing, spec)
+    rows, missing = [], []
+    for folder in args.run:
+        found, lost = table(Path(folder) / "spec")
+        rows += found
+        missing += lost
+    text, total = render(rows, missing, " and ".join(f"{folder}/spec" for folder in args.run))
     if args.out:
         Path(args.out).write_text(text)
     print(text)

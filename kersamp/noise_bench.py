@@ -344,13 +344,30 @@ INT_CORE = ("Xint pre out vref phi_r phi_1 phi_1d phi_1d_b phi_2 phi_2d "
 # (preamp output at the rail, FD at 0.2 V) because their currents are below gmin and abstol.
 CF_PATH = "Lcf_path pre xpre.inn 1e16"
 C2_PATH = "Lc2_path out xint.vg 1e16"
-C1_PLATES = ("xint.xnet.c1l", "xint.xnet.c1r")
-C1_VOLTAGE = f"v({C1_PLATES[0]}, {C1_PLATES[1]})"
+
+
+def c1_plates(netlist):
+    """C1's plates as the bench reaches them: xint.xnet.c1l in the schematic, xint.xnet_c1l once extracted."""
+    text = Path(netlist).read_text().lower()
+    body = re.search(r"^\.subckt\s+int_core\s.*?^\.ends", text, re.M | re.S)
+    if body is None:
+        raise BenchError(f"no int_core subcircuit in {netlist}")
+    body = body.group(0)
+    if re.search(r"^xnet\s", body, re.M):
+        return "xint.xnet.c1l", "xint.xnet.c1r"
+    if re.search(r"\sxnet_c1l\s", body) and re.search(r"\sxnet_c1r\s", body):
+        return "xint.xnet_c1l", "xint.xnet_c1r"
+    raise BenchError(f"int_core in {netlist} has neither its Xnet instance nor the nets xnet_c1l and xnet_c1r")
+
+
+def c1_voltage(plates):
+    return f"v({plates[0]}, {plates[1]})"
 
 
 def sampling_deck(env, psd_file, raw_file=None):
     """Pixel, preamp with the clamp open and C1 sampling pre; output is the voltage across C1."""
     vdd = env["SIGNOFF_VDD"]
+    plates = c1_plates(env["SIGNOFF_NETLIST"])
     lines = [
         *header(env, "Kersamp channel noise, sampling phase"),
         *pixel_lines(vdd),
@@ -372,8 +389,8 @@ def sampling_deck(env, psd_file, raw_file=None):
         "Cw_out out 0 30f $ estimated wire, int_core to hold",
         "",
         *noise_control(
-            C1_VOLTAGE, psd_file, [], ["onoise_spectrum"],
-            [f"let channel_gain = mag((v({C1_PLATES[0]}) - v({C1_PLATES[1]})) / v(fd))",
+            c1_voltage(plates), psd_file, [], ["onoise_spectrum"],
+            [f"let channel_gain = mag((v({plates[0]}) - v({plates[1]})) / v(fd))",
              'echo "channel_gain = $&channel_gain"',
              "let sf_gain = mag(v(col) / v(fd))",
              'echo "sf_gain = $&sf_gain"'],
@@ -391,6 +408,7 @@ def transfer_deck(env, m, psd_file, raw_file=None):
     error of every transfer in volts across C1: integrator OTA noise and the transfer switches.
     """
     vdd = env["SIGNOFF_VDD"]
+    plates = c1_plates(env["SIGNOFF_NETLIST"])
     lines = [
         *header(env, f"Kersamp channel noise, transfer phase, M = {m}"),
         "Ibias vdd ibias 5u",
@@ -407,7 +425,7 @@ def transfer_deck(env, m, psd_file, raw_file=None):
         C2_PATH,
         "Cw_out out 0 30f $ estimated wire, int_core to hold",
         "",
-        *noise_control(C1_VOLTAGE, psd_file, [], ["onoise_spectrum"], [], ("out", "vref"), raw_file),
+        *noise_control(c1_voltage(plates), psd_file, [], ["onoise_spectrum"], [], ("out", "vref"), raw_file),
     ]
     return "\n".join(lines), {"total": "onoise_spectrum"}
 

@@ -32,13 +32,38 @@ def transfers(table, threshold):
 
 
 def steps(table, threshold):
-    """(output level at the middle of each step, step gain) for every integrated sample."""
+    """(output level at the middle of each step, step gain, packet) for every integrated sample."""
     _, low, high, packets = transfers(table, threshold)
     if len(packets) < 5:
         raise MeasureError(f"{len(packets)} integrated samples; a staircase needs many")
     if np.any(np.abs(packets) < 1e-3):
         raise MeasureError("a packet of under 1 mV: the input did not move")
-    return (low + high) / 2, (high - low) / packets
+    return (low + high) / 2, (high - low) / packets, packets
+
+
+def rising(levels, gains, packets):
+    """The steps of the rising staircase, which alone crosses the whole output range with one input packet.
+
+    The falling steps only bring the output to the bottom. Their packets sit on the other side of vref at the
+    input, where the sampling switches inject a little differently, so mixing them in would judge the input
+    range, not the output swing.
+    """
+    up = packets > 0
+    if np.count_nonzero(up) < 5:
+        raise MeasureError(f"{np.count_nonzero(up)} rising steps; a staircase needs many")
+    return levels[up], gains[up]
+
+
+def falling_gain_pct(levels, gains, packets):
+    """Gain of the falling steps against the rising ones at the same output levels, in percent."""
+    down = packets < 0
+    if not np.any(down):
+        raise MeasureError("no falling step")
+    band = (levels >= levels[down].min()) & (levels <= levels[down].max())
+    up = band & ~down
+    if not np.any(up):
+        raise MeasureError("no rising step at the levels of the falling ones")
+    return (np.median(gains[down]) / np.median(gains[up]) - 1) * 100
 
 
 def swing(levels, gains, middle):
@@ -73,13 +98,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     vdd = corner_vdd()
     table = read_table(run_folder() / args.file, COLUMNS)
-    levels, gains = steps(table, vdd / 2)
+    levels, gains, packets = steps(table, vdd / 2)
     # Mid-scale lies halfway between the reset level and the highest level the plan asks for, vdd - 0.55 V.
-    length, reference, low, high = swing(levels, gains, (args.vref + vdd - 0.55) / 2)
+    length, reference, low, high = swing(*rising(levels, gains, packets), (args.vref + vdd - 0.55) / 2)
     print(f"swing_v = {length:.6g}")
     print(f"swing_low_v = {low:.6g}")
     print(f"swing_high_v = {high:.6g}")
     print(f"mid_gain = {reference:.6g}")
+    print(f"falling_gain_pct = {falling_gain_pct(levels, gains, packets):.6g}")
     return 0
 
 

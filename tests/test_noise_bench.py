@@ -11,11 +11,27 @@ from noise_vectors import mos_vectors, resistor_vectors, write_raw
 FREQ = np.geomspace(1.0, 1e10, 401)
 
 
+SCHEMATIC_CORE = """* cells
+.subckt int_core pre out vref ib vdd vss
+Xota vref vg out ib vdd vss integrator_ota
+Xnet pre out vref vg vdd vss sc_network
+.ends int_core
+"""
+
+EXTRACTED_CORE = """* int_core, extracted
+.subckt int_core pre out vref ib vdd vss
+X13 vref phi_1 xnet_c1r vss sg13_hv_nmos w=2u l=0.45u
+X27 xnet_c1r xnet_c1l cap_cmim l=18.2u w=18.2u
+C5 xnet_c1l vss 3.1f
+.ends
+"""
+
+
 def environment(tmp_path):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text("* header\n")
-    netlist.write_text("* cells\n")
+    netlist.write_text(SCHEMATIC_CORE)
     return {
         "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
         "SIGNOFF_TEMP": "85", "SIGNOFF_VDD": "3.0", "SIGNOFF_VDDL": "1.08",
@@ -284,3 +300,22 @@ def test_reset_hold_terms_add_up():
     reset, hold = noise_bench.reset_hold_terms(4, 85.0, 1.7)
     assert reset + hold == pytest.approx(noise_bench.reset_hold_variance(4, 85.0, 1.7), rel=1e-12)
     assert hold / reset == pytest.approx(noise_bench.C1 / noise_bench.C_HOLD)
+
+
+def test_c1_plates_follow_the_netlist(tmp_path):
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(SCHEMATIC_CORE)
+    assert noise_bench.c1_plates(netlist) == ("xint.xnet.c1l", "xint.xnet.c1r")
+    netlist.write_text(EXTRACTED_CORE)
+    assert noise_bench.c1_plates(netlist) == ("xint.xnet_c1l", "xint.xnet_c1r")
+    env = noise_bench.settings({**environment(tmp_path), "SIGNOFF_NETLIST": str(netlist)})
+    text, _ = noise_bench.transfer_deck(env, 64, tmp_path / "psd.txt")
+    assert "v(xint.xnet_c1l, xint.xnet_c1r)" in text
+
+
+@pytest.mark.parametrize("text", ["* cells\n", EXTRACTED_CORE.replace("xnet_c1l", "c1_left")])
+def test_c1_plates_fail_without_the_core(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(noise_bench.BenchError):
+        noise_bench.c1_plates(netlist)

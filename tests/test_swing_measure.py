@@ -54,15 +54,16 @@ def staircase(started=False):
 
 
 def test_staircase_steps_from_waveforms():
-    levels, gains = swing_measure.steps(staircase(), 3.3 / 2)
+    levels, gains, packets = swing_measure.steps(staircase(), 3.3 / 2)
     assert np.allclose(gains, 0.125, rtol=1e-6)
+    assert np.count_nonzero(packets < 0) == 8
     assert levels.min() == pytest.approx(1.2 - 8 * 0.05 + 0.025, abs=1e-6)
     assert len(gains) == 38
 
 
 def test_phase_high_from_the_start_adds_no_sample():
-    plain = swing_measure.steps(staircase(), 3.3 / 2)
-    started = swing_measure.steps(staircase(started=True), 3.3 / 2)
+    plain = swing_measure.steps(staircase(), 3.3 / 2)[:2]
+    started = swing_measure.steps(staircase(started=True), 3.3 / 2)[:2]
     assert np.array_equal(plain[0], started[0])
     assert np.array_equal(plain[1], started[1])
 
@@ -70,3 +71,21 @@ def test_phase_high_from_the_start_adds_no_sample():
 def test_no_mid_scale_step_fails():
     with pytest.raises(MeasureError, match="mid-scale"):
         swing_measure.swing(np.array([0.5, 0.6]), np.array([1.0, 1.0]), 1.8)
+
+
+def test_falling_steps_neither_shorten_the_swing_nor_go_unreported():
+    levels = np.concatenate([np.arange(1.175, 0.4, -0.05), np.arange(0.425, 2.8, 0.05)])
+    packets = np.where(np.arange(len(levels)) < 16, -0.4, 0.4)
+    gains = np.where(packets < 0, 0.12545, 0.12407)
+    gains = np.where(levels > 2.65, 0.1220, gains)
+    length, reference, low, high = swing_measure.swing(*swing_measure.rising(levels, gains, packets), 1.825)
+    assert reference == pytest.approx(0.12407)
+    assert low == pytest.approx(0.425)
+    assert high == pytest.approx(2.625)
+    assert swing_measure.falling_gain_pct(levels, gains, packets) == pytest.approx(1.112, abs=0.01)
+
+
+def test_rising_needs_rising_steps():
+    levels = np.arange(1.175, 0.4, -0.05)
+    with pytest.raises(MeasureError, match="rising"):
+        swing_measure.rising(levels, np.ones_like(levels), -0.4 * np.ones_like(levels))

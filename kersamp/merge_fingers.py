@@ -1,0 +1,137 @@
+"""Merge the fingers of an extracted netlist back into one device each, for the channel's reads.
+
+Magic writes every finger of a multi-finger MOS as a device of its own, which nearly doubles the
+PSP instances of int_core and the time of every read. Fingers in parallel (same model, gate, bulk,
+length and the same two channel nets) become one device with the summed width, ng the number of
+fingers, and the summed junction areas and perimeters on each side. Dummy capacitors with both
+plates on one net are dropped. Parasitic capacitors and every other line are kept as they are.
+"""
+
+import argparse
+import re
+import sys
+from collections import OrderedDict
+from pathlib import Path
+
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+SUMMED = ("w", "ng")
+SIDE = {"ad": "d", "pd": "d", "as": "s", "ps": "s"}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+class MergeError(Exception):
+    pass
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.strip().lower())
+    if match is None:
+        raise MergeError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def parse_mos(line):
+    """Instance name, nodes (d g s b), model and parameters, or None for any other line."""
+    fields = line.split()
+    if len(fields) < 6 or not fields[0].lower().startswith("x") or fields[5].lower() not in MOS_MODELS:
+        return None
+    parameters = OrderedDict()
+    for field in fields[6:]:
+        if "=" not in field:
+            raise MergeError(f"unparsed field {field!r} in: {line}")
+        key, value = field.split("=", 1)
+        parameters[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise MergeError(f"no {key} in: {line}")
+    return fields[0], fields[1:5], fields[5].lower(), parameters
+
+
+def format_value(value):
+    return f"{value:.6g}"
+
+
+def merge(text):
+    """The netlist with parallel fingers merged; also the device counts before and after."""
+    out = []
+    groups = OrderedDict()
+    before = after = dropped = 0
+    for line in logical_lines(text):
+        mos = parse_mos(line)
+        fields = line.split()
+        if mos is None:
+            if (len(fields) >= 4 and fields[0].lower().startswith("x") and fields[3].lower() == "cap_cmim"
+                    and fields[1] == fields[2]):
+                dropped += 1
+                continue
+            if line.lower().startswith(".ends"):
+                for key, fingers in groups.items():
+                    out.append(merged_line(key, fingers))
+                    after += 1
+                groups = OrderedDict()
+            out.append(line)
+            continue
+        before += 1
+        name, (drain, gate, source, bulk), model, parameters = mos
+        rest = tuple(sorted((k, v) for k, v in parameters.items() if k not in SUMMED and k not in SIDE))
+        key = (model, gate, bulk, frozenset((drain, source)), rest)
+        groups.setdefault(key, []).append((name, drain, source, parameters))
+    if groups:
+        raise MergeError("devices after the last .ends")
+    if before == 0:
+        raise MergeError("no MOS device found")
+    return "\n".join(out) + "\n", before, after, dropped
+
+
+def merged_line(key, fingers):
+    model, gate, bulk, _, rest = key
+    name, drain, source, _ = fingers[0]
+    width = sum(number(parameters["w"]) for _, _, _, parameters in fingers)
+    count = sum(int(number(parameters.get("ng", "1"))) for _, _, _, parameters in fingers)
+    sides = {"ad": 0.0, "pd": 0.0, "as": 0.0, "ps": 0.0}
+    for _, finger_drain, _, parameters in fingers:
+        flipped = finger_drain != drain
+        for key_name in sides:
+            if key_name not in parameters:
+                continue
+            side = SIDE[key_name]
+            if flipped:
+                side = "s" if side == "d" else "d"
+            target = ("a" if key_name[0] == "a" else "p") + side
+            sides[target] += number(parameters[key_name])
+    fields = [name, drain, gate, source, bulk, model, f"w={format_value(width)}", f"ng={count}"]
+    fields += [f"{k}={format_value(v)}" for k, v in sides.items()]
+    fields += [f"{k}={v}" for k, v in rest]
+    return " ".join(fields)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("netlist", type=Path)
+    parser.add_argument("--out", type=Path, required=True)
+    args = parser.parse_args(argv)
+    try:
+        text, before, after, dropped = merge(args.netlist.read_text())
+    except (OSError, MergeError) as error:
+        print(f"merge_fingers: {error}", file=sys.stderr)
+        return 1
+    header = (f"* Generated by python3 -m kersamp.merge_fingers from {args.netlist}: "
+              f"{before} fingers merged into {after} devices, {dropped} shorted dummy capacitors dropped\n")
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(header + text)
+    print(f"merge_fingers: {before} fingers into {after} devices, {dropped} dummies dropped")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

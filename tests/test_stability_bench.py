@@ -1,0 +1,254 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from kersamp import stability_bench
+from kersamp.stability_bench import ProbeError, element, probe_core, subcircuits
+
+CASES = Path(__file__).parent / "cases"
+SCHEMATIC = (CASES / "stability_schematic.spice").read_text()
+EXTRACTED = (CASES / "stability_extracted.spice").read_text()
+PORTS = ["pre", "out", "vref", "phi", "ib", "vdd", "vss"]
+
+
+def probed(text, schematic=SCHEMATIC):
+    cells = subcircuits(probe_core(text, schematic))
+    assert list(cells) == ["int_core_probed"]
+    ports, body = cells["int_core_probed"]
+    return ports, {line.split()[0].lower(): line for line in body}
+
+
+def gate_moved(line):
+    return element(line)[1][1] == "vg_ota"
+
+
+def deck_output(pm_integrator=96, value="72.5"):
+    lines = []
+    for phase in ("clamp", "clamp_c1", "sampling", "transfer"):
+        lines += ["out_preamp_dc_v = 1.2", "out_integrator_dc_v = 1.2",
+                  f"preamp {phase}: loop gain 75 dB at 1 kHz, unity at 13 MHz, margin 84 deg",
+                  "pm_preamp_deg = 84.0", "ugf_preamp_mhz = 13.0"]
+    for index in range(96):
+        lines += ["out_preamp_dc_v = 1.2", "out_integrator_dc_v = 1.2",
+                  f"integrator reset code {index % 16}: loop gain 73 dB at 1 kHz, unity at 20 MHz, margin 72 deg",
+                  "ugf_integrator_mhz = 20.0"]
+        if index < pm_integrator:
+            lines.append(f"pm_integrator_deg = {value}")
+    return "\n".join(["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", *lines,
+                      "Total analysis time (seconds) = 13.7", ""])
+
+
+def test_spice_numbers():
+    assert stability_bench.spice_number("10u") == pytest.approx(1e-5)
+    assert stability_bench.spice_number("1.9p") == pytest.approx(1.9e-12)
+    assert stability_bench.spice_number("3meg") == pytest.approx(3e6)
+    assert stability_bench.spice_number("2M") == pytest.approx(2e-3)
+    assert stability_bench.spice_number("4") == 4.0
+    with pytest.raises(ProbeError):
+        stability_bench.spice_number("wide")
+
+
+def test_schematic_moves_the_ota_input_only():
+    ports, body = probed(SCHEMATIC)
+    assert ports == PORTS + ["vg", "vg_ota"]
+    assert element(body["xota"])[1] == ["vref", "vg_ota", "out", "ib", "vdd", "vss"]
+    assert element(body["xnet"])[1] == ["pre", "out", "vref", "vg", "phi", "vss"]
+    assert "v(xota.tail)={int_tail}" in body[".nodeset"]
+    assert "v(xota.y14)={int_y14}" in body[".nodeset"]
+    assert len(body) == 3
+
+
+def test_extracted_moves_every_finger_and_nothing_else():
+    ports, body = probed(EXTRACTED)
+    assert ports == PORTS + ["vg", "vg_ota"]
+    moved = sorted(name for name, line in body.items() if name[0] == "x" and gate_moved(line))
+    assert moved == ["x1", "x3", "x5", "x7"]
+
+    # the reset switch, the C2 plate and the wire capacitances stay on vg
+    assert element(body["x18"])[1] == ["vg", "phi", "out", "vss"]
+    assert element(body["x20"])[1] == ["vg", "out"]
+    assert body["cw0"].split()[1:3] == ["vg", "xota_x2"]
+    assert "v(xota_vcp)={int_vcp}" in body[".nodeset"]
+    assert "xota.vcp" not in body[".nodeset"]
+    original = subcircuits(EXTRACTED)["int_core"][1]
+    assert len(body) == len(original) + 1
+
+
+def test_merged_extraction_moves_its_one_device():
+    merged = EXTRACTED
+    for name in ("X3", "X5", "X7"):
+        merged = merged.replace(f"\n{name} xota_", f"\n* {name} xota_")
+    merged = merged.replace("X1 xota_x2 vg xota_tail vss sg13_hv_nmos w=10u l=1u",
+                            "X1 xota_x2 vg xota_tail vss sg13_hv_nmos w=4e-05 ng=4 l=1u")
+    _, body = probed(merged)
+    moved = sorted(name for name, line in body.items() if name[0] == "x" and gate_moved(line))
+    assert moved == ["x1"]
+    assert "ng=4" in body["x1"]
+
+    with pytest.raises(ProbeError):
+        probe_core(merged.replace("w=4e-05 ng=4", "w=4e-05 ng=2"), SCHEMATIC)
+    with pytest.raises(ProbeError):
+        probe_core(merged.replace("w=4e-05 ng=4", "w=2e-05 ng=2"), SCHEMATIC)
+
+
+def test_product_schematic_is_probed_at_the_ota():
+    text = stability_bench.SCHEMATIC.read_text()
+    _, body = probed(text, text)
+    assert element(body["xota"])[1][1] == "vg_ota"
+    device = stability_bench.input_device(text)
+    assert device["instance"] == "xota"
+    assert device["fingers"] >= 1
+
+
+def test_input_device_of_the_small_schematic():
+    device = stability_bench.input_device(SCHEMATIC)
+    assert device == {"instance": "xota", "fingers": 4, "width": pytest.approx(40e-6), "length": pytest.approx(1e-6),
+                      "model": "sg13_hv_nmos"}
+
+
+@pytest.mark.parametrize("garble", [
+    "no_core", "no_vg", "narrow_finger", "extra_device", "missing_finger", "short_finger", "pmos_finger",
+    "no_gate_on_vg", "vg_ota_taken", "vg_port", "no_ends", "ota_net_missing",
+])
+def test_garbled_extraction_fails(garble):
+    text = EXTRACTED
+    if garble == "no_core":
+        text = text.replace("int_core", "int_kern")
+    elif garble == "no_vg":
+        text = text.replace(" vg ", " vx ")
+    elif garble == "narrow_finger":
+        text = text.replace("X7 xota_tail vg xota_x2 vss sg13_hv_nmos w=10u",
+                            "X7 xota_tail vg xota_x2 vss sg13_hv_nmos w=5u")
+    elif garble == "extra_device":
+        text = text.replace("X18 vg phi out", "X18 out vg phi")
+    elif garble == "missing_finger":
+        text = text.replace("X7 xota_tail vg xota_x2", "X7 xota_tail vref xota_x2")
+    elif garble == "short_finger":
+        text = text.replace("X5 xota_x2 vg xota_tail vss sg13_hv_nmos w=10u l=1u",
+                            "X5 xota_x2 vg xota_tail vss sg13_hv_nmos w=10u l=0.5u")
+    elif garble == "pmos_finger":
+        text = text.replace("X3 xota_tail vg xota_x2 vss sg13_hv_nmos", "X3 xota_tail vg xota_x2 vss sg13_hv_pmos")
+    elif garble == "no_gate_on_vg":
+        text = text.replace("xota_x2 vg xota_tail", "xota_x2 vref xota_tail").replace("xota_tail vg xota_x2",
+                                                                                      "xota_tail vref xota_x2")
+    elif garble == "vg_ota_taken":
+        text = text.replace("Cw1 vg vss", "Cw1 vg_ota vss")
+    elif garble == "vg_port":
+        text = text.replace("ib vdd vss\n", "ib vdd vss vg\n", 1)
+    elif garble == "no_ends":
+        text = text.replace(".ends int_core", "")
+    elif garble == "ota_net_missing":
+        text = text.replace("xota_y14", "xota_y15")
+    assert text != EXTRACTED
+    with pytest.raises(ProbeError):
+        probe_core(text, SCHEMATIC)
+
+
+@pytest.mark.parametrize("garble", ["no_ota_definition", "two_otas", "device_on_vg", "no_ota_on_vg"])
+def test_garbled_schematic_fails(garble):
+    text = SCHEMATIC
+    if garble == "no_ota_definition":
+        text = text[:text.index(".subckt integrator_ota")]
+    elif garble == "two_otas":
+        text = text.replace("Xota vref vg out", "Xota2 vref vg out ib vdd vss integrator_ota\nXota vref vg out")
+    elif garble == "device_on_vg":
+        text = text.replace("Xnet pre", "XM_extra out vg vss vss sg13_hv_nmos w=1u l=1u\nXnet pre")
+    elif garble == "no_ota_on_vg":
+        text = text.replace("Xota vref vg out", "Xota vref vref out")
+    assert text != SCHEMATIC
+    with pytest.raises(ProbeError):
+        probe_core(text, SCHEMATIC)
+
+
+def test_reference_schematic_without_input_device_fails():
+    with pytest.raises(ProbeError):
+        probe_core(EXTRACTED, SCHEMATIC.replace("XM2 x2 inn tail", "XM2 x2 inp tail"))
+    with pytest.raises(ProbeError):
+        probe_core(EXTRACTED, SCHEMATIC.replace("integrator_ota", "other_ota"))
+
+
+def test_figures_pass_through():
+    kept = stability_bench.figures(deck_output())
+    assert kept.count("pm_integrator_deg = 72.5") == 96
+    assert sum(line.startswith("pm_preamp_deg") for line in kept) == 4
+    assert sum(line.startswith("integrator reset code") for line in kept) == 96
+    assert not any("Total analysis" in line or "TEMP" in line for line in kept)
+
+
+@pytest.mark.parametrize("output", [deck_output(pm_integrator=95), deck_output(value="nan"), deck_output(value="x"),
+                                    deck_output() + "pm_integrator_deg = 72.5\n", ""])
+def test_figures_missing_or_garbled_fail(output):
+    with pytest.raises(ProbeError):
+        stability_bench.figures(output)
+
+
+def environment(tmp_path, netlist_text):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* tt\n.param vdd=3.3\n")
+    netlist.write_text(netlist_text)
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+            "SIGNOFF_CORNER": "tt"}
+
+
+def fake_ngspice(monkeypatch, stdout, returncode=0):
+    calls = []
+
+    def run(command, cwd, capture_output, text):
+        calls.append((command, cwd))
+        return subprocess.CompletedProcess(command, returncode, stdout, "")
+    monkeypatch.setattr(stability_bench.subprocess, "run", run)
+    return calls
+
+
+def test_signoff_run_writes_what_the_deck_includes(tmp_path, monkeypatch):
+    calls = fake_ngspice(monkeypatch, deck_output())
+    env = environment(tmp_path, SCHEMATIC)
+    monkeypatch.setattr(stability_bench, "SCHEMATIC", CASES / "stability_schematic.spice")
+    kept = stability_bench.signoff_run(env)
+    assert len(kept) == 4 * 5 + 96 * 5
+    assert calls == [(["ngspice", "-b", "stability.sp"], tmp_path)]
+    assert f".include {env['SIGNOFF_HEADER']}" in (tmp_path / "stability_corner.spice").read_text()
+    cells = (tmp_path / "stability_cells.spice").read_text()
+    assert f".include {env['SIGNOFF_NETLIST']}" in cells
+    assert ".subckt int_core_probed" in cells
+    deck = (tmp_path / "stability.sp").read_text()
+    assert ".include stability_corner.spice" in deck and ".include stability_cells.spice" in deck
+
+
+@pytest.mark.parametrize("stdout, returncode", [
+    (deck_output(), 1),
+    ("Error on line 12\n" + deck_output(), 0),
+    ("stability: an output is off its bias point in preamp phase clamp\n", 1),
+    (deck_output(pm_integrator=40), 0),
+])
+def test_signoff_run_fails_with_ngspice(tmp_path, monkeypatch, stdout, returncode):
+    fake_ngspice(monkeypatch, stdout, returncode)
+    monkeypatch.setattr(stability_bench, "SCHEMATIC", CASES / "stability_schematic.spice")
+    with pytest.raises(ProbeError):
+        stability_bench.signoff_run(environment(tmp_path, SCHEMATIC))
+
+
+def test_main_fails_without_environment_or_netlist(tmp_path, monkeypatch, capsys):
+    for name in stability_bench.ENVIRONMENT:
+        monkeypatch.delenv(name, raising=False)
+    assert stability_bench.main([]) == 1
+    assert "missing environment" in capsys.readouterr().err
+
+    env = environment(tmp_path, "* cells\n")
+    Path(env["SIGNOFF_NETLIST"]).unlink()
+    for name, value in env.items():
+        monkeypatch.setenv(name, value)
+    assert stability_bench.main([]) == 1
+    assert "no file" in capsys.readouterr().err
+
+
+def test_hand_inputs(tmp_path):
+    stability_bench.hand_inputs(tmp_path, {"PDK_ROOT": "/opt/pdk"})
+    corner = (tmp_path / "stability_corner.spice").read_text()
+    assert ".param vdd=3.3" in corner and "cornerMOShv.lib mos_tt" in corner
+    assert "psp103.osdi" in (tmp_path / ".spiceinit").read_text()
+    assert ".subckt int_core_probed" in (tmp_path / "stability_cells.spice").read_text()
+    with pytest.raises(ProbeError):
+        stability_bench.hand_inputs(tmp_path, {})
