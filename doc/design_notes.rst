@@ -196,6 +196,11 @@ units are in, is what KLU solves badly, not the sequencer's M = 128 schedule. re
 default solver. At code 7 KLU and the default solver took the same iterations (28,276 and 27,968 at
 ss_cold), so read_m16 and read_m64 keep KLU.
 
+**KLU for the offset samples.** With the extracted core, KLU's operating point converged on all 20 mismatch
+samples (the offset deck cut to 0.3 us, tt), where on the schematic it had failed on sample 5. It brings no
+speed at tt, though: samples 1 and 2 took 453 s and 435 s with KLU against 474 s and 427 s with the default
+solver, and their offsets differed by 20 nV and 13 nV. The offset deck keeps the default solver.
+
 **Trapezoidal integration.** An M = 16 read with ``method=trap`` took 199 s and 36,716 points against
 248 s and 48,452 points with gear, and its gain was 15.962 against 15.951 (0.07%, read_m16 copies at tt,
 schematic, KLU). The dark read moved from -0.037 mV to -0.061 mV at the output, 1.5 uV at the gate. The
@@ -324,6 +329,16 @@ injecting a little differently at the two input levels, which matters little in 
 at pre are a few mV. The swing is now measured on the rising staircase alone, which crosses the whole range
 with one packet, and the falling steps' gain is printed beside it (``falling_gain_pct``). The extracted core
 gives 2.090 V and the schematic 2.093 V at ss_cold.
+
+**Extracted against schematic.** In the CI run of 7d14784 (extracted core, all corners) the M = 64 gain
+was 15.85 to 15.93 against 15.88 to 15.97 on the schematic in the run of cb77ec7, the M = 16 gain 15.83
+to 15.88 against 15.93 to 15.97, and the read noise at M = 64 68.4 to 82.4 uV against 68.6 to 82.5 uV
+(.noise estimates). The integrator's worst phase margin rose from 70.3 to 72.5 degrees because the
+extracted wiring on vg lowers its unity-gain frequency from 53 to 44 MHz (stability at tt). The dark read
+at ff_hot ends 1.09 mV below zero at the output at M = 64 (0.06 to 0.13 mV at the other corners), about
+0.08 mV at the gate; the offset row is held at tt, where the residual offset is -0.0099 mV with 3 sigma bounds
+of -0.0142 and -0.0055 mV. int_core_step gives -0.45% to +0.17% on the extracted core and -0.07% and -0.05%
+on the schematic with its old wire estimates (tt), the difference being the coupling of the bank's wiring.
 
 **The integrator's planted fault follows the layout.** The fault that leaves out the integrator OTA's output
 unit patched only the schematic, which the channel no longer simulates. It now leaves Cc out of the schematic

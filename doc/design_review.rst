@@ -36,8 +36,8 @@ Findings on the plan
      - Every leak path from the FD is at least 1e15 ohm and noiseless (behavioural paths with no noise).
      - Row ``fd_droop``: the read benches print ``fd_move_pct``, the FD's movement from 0.5 us after the
        transfer pulse to three clocks before the last signal sample, against the packet (limit 0.01% at
-       M = 128). *Open*: 0.18% to 0.68% at M = 16 and 64, from switching activity around the FD, and
-       read_m128 runs past its time limit.
+       M = 128). *Open*: 1.34% at M = 128 and 0.19% to 0.85% at M = 16 and 64 (CI run of 7d14784, extracted
+       core), charge that the simulator loses at the floating FD at each edge (design notes).
    * - R3
      - The level shifters were never run at 3.6 V with vddl = 1.08 V in sf at -20 C, the bridges drove a fixed
        1.2 V, and the skew rule bounded delays instead of the gap between phases.
@@ -162,8 +162,10 @@ Findings on the revised plan
      - The cost of a slot was measured and cut in the circuit: 156 devices instead of 268, phase drivers of
        8 devices with two stages, lone NMOS switches at vref, and bare latches for the code bits. read_m128
        makes one packet read at tt.
-     - The CPU table of the CI run with a budget line for each bench (``doc/cpu_time.rst``). *Open*: the
-       whole run is still over its 200 CPU minutes (``ci_time`` in ``signoff/pending``).
+     - The CPU table of the CI run with a budget line for each bench (``doc/cpu_time.rst``): 274 CPU minutes
+       and 44.5 minutes on 8 cores for the CI run of 7d14784, with the extracted core and a finished
+       read_m128 (default solver, 12.6 CPU minutes). *Open*: the CPU total is over its 200 minutes and
+       read_m64 over its 15 minutes a run (``ci_time`` in ``signoff/pending``).
    * - R8
      - The dark read was the first frame after the operating point, which can differ from later frames.
      - serious
@@ -177,7 +179,9 @@ Findings on the revised plan
      - A solver setting is adopted only where the M = 16 and M = 64 gains and the offset mean stay within
        0.1% at tt and ss_cold.
      - The comparisons in the design notes. None was adopted: reltol 1e-3 moved the M = 16 gain by 0.13%,
-       and ngspice's trtol of 7 in place of the 1 it forces on XSPICE decks moved it by 0.34% at ss_cold.
+       ngspice's trtol of 7 in place of the 1 it forces on XSPICE decks moved it by 0.34% at ss_cold, and
+       trapezoidal integration (0.07% at tt) cannot be shown to hold the offset mean, which sits near the
+       numerical floor.
    * - R10
      - Removing every 1/f source but the follower's lifts the noise ratio only from 1.84 to about 1.89.
      - serious
@@ -194,7 +198,7 @@ Findings on the revised plan
      - minor
      - The column is read at clock 13 of each integrated sample, where it is quiet.
      - ``tests/test_read_measure.py`` with a column kicked at every phi_1d edge; the read benches print
-       ``cms_gain_clock12``, which was 0.05% to 0.09% above ``cms_gain`` (read_m16 and read_m64 at every corner in the CI run of cb77ec7).
+       ``cms_gain_clock12``, which was 0.05% to 0.09% above ``cms_gain`` (read_m16 and read_m64 at every corner in the CI runs of cb77ec7, schematic, and 7d14784, extracted core).
    * - m12
      - The offset's 3 sigma is near the numerical floor of a read.
      - minor

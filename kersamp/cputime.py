@@ -129,6 +129,7 @@ def main(argv=None):
     parser.add_argument("--run", nargs="+", default=["build/signoff/kersamp"],
                         help="output folders of the signoff runs")
     parser.add_argument("--out", help="reStructuredText file to write; printed when absent")
+    parser.add_argument("--note", help="a closing paragraph that says which run the folders hold")
     args = parser.parse_args(argv)
     rows, missing = [], []
     for folder in args.run:
@@ -136,6 +137,8 @@ def main(argv=None):
         rows += found
         missing += lost
     text, total = render(rows, missing, " and ".join(f"{folder}/spec" for folder in args.run))
+    if args.note:
+        text += "\n" + args.note.strip() + "\n"
     if args.out:
         Path(args.out).write_text(text)
     print(text)

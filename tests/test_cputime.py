@@ -51,3 +51,14 @@ def test_budget_marks_a_run_over_its_line_and_a_bench_without_one():
     assert "no budget line" in stray
     model = lines.split("* - model\n")[1].split("* - ")[0]
     assert "not built" in model
+
+
+def test_two_run_folders_and_a_note(tmp_path):
+    channel, core = tmp_path / "kersamp", tmp_path / "int_core"
+    make_run(channel, "read_m64", "tt", "run.log", "Total analysis time (seconds) = 600\n")
+    make_run(core, "int_core_step", "tt", "run.log", "Total analysis time (seconds) = 60\n")
+    out = tmp_path / "cpu.rst"
+    assert cputime.main(["--run", str(channel), str(core), "--out", str(out), "--note", "From run X."]) == 0
+    text = out.read_text()
+    assert "11.0 CPU minutes in 2 runs" in text
+    assert text.rstrip().endswith("From run X.")

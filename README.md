@@ -23,41 +23,50 @@ above. Every MOS device is sg13_hv (3.3 V) and every capacitor is cap_cmim. A Sy
 
 ## Results
 
-Figures from the schematics (no block is drawn yet), simulated in ngspice 45 with the kit's models. The
-noise figures are .noise estimates passed through the CMS transfer function and referred to the
-follower gate. Each figure names the bench that made it; "all corners" means tt, ss_cold, ss_hot and ff_hot.
-The figures come from one clean-clone run of `make check` on an 8-core machine (commit cb77ec7). The whole table is renewed
-by `make check`, whose signoff run writes `build/signoff/kersamp/spec/table.md`.
+int_core (the integrator OTA, its switches, C1 and the C2 bank) is drawn, clean in DRC and LVS, and every
+channel figure below simulates its extraction (capacitance only, with the fingers merged, see
+`make extracted`). The other blocks are simulated from their schematics. Simulations are ngspice 45 with the
+kit's models. The noise figures are .noise estimates passed through the CMS transfer function and referred to
+the follower gate. Each figure names the bench that made it, and "all corners" means tt, ss_cold, ss_hot and
+ff_hot. The figures come from one clean-clone run of `make check` on an 8-core machine (commit 7d14784, 44.5
+minutes). `make check` renews the whole table in `build/signoff/kersamp/spec/table.md` and
+`build/signoff/int_core/spec/table.md`.
 
 | Figure | Limit | Result | Run, source |
 |---|---|---|---|
-| CMS gain at M = 64, typical corner (read_typical) | 15.68 to 16.32 | 15.96 | read_m64 at tt, schematic |
-| CMS gain at M = 64, every corner | 15.68 to 16.32 | 15.88 to 15.97 | read_m64 at all corners, schematic |
-| CMS gain at M = 16, every corner | 15.68 to 16.32 | 15.93 to 15.97 | read_m16 at all corners, schematic |
-| Packet read at M = 64, tt | 20 electrons | 20.02 electrons | read_m64 at tt, schematic |
-| Read noise at M = 64 | at most 90 uVrms | 68.6 (ss_cold) to 82.5 (ss_hot) | noise at all corners, schematic, .noise estimate |
-| Read noise at M = 4 over M = 64 | at least 2.0 | 1.85 to 1.97 (not met) | noise_groups at all corners, schematic, .noise estimate; the model's row is not built |
-| Read noise at M = 128 (stretch) | at most 70 uVrms | 65.4 to 78.7 | noise at all corners, schematic, .noise estimate |
-| Integrator swing at ss_cold | at least 1.0 V | 2.10 V | swing at ss_cold, schematic |
-| Phase margin, preamp | at least 60 deg | 82.9 deg | stability at all corners, schematic |
-| Phase margin, integrator, every code | at least 60 deg | 70.3 deg | stability at all corners, schematic |
-| Start-up to 1% | at most 20 us | 1.09 us | startup at all corners, schematic |
-| Residual offset at M = 64, mean and 3 sigma | within 0.5 mV | -0.0119 mV mean, 3 sigma bounds -0.0179 and -0.0060 mV; -0.0109 mV with mismatch off | offset, 20 mismatch samples at tt, schematic |
-| Channel power at tt, 3.3 V | at most 0.6 mW | 0.285 mW | read_m64 at tt, schematic |
+| CMS gain at M = 64, typical corner (read_typical) | 15.68 to 16.32 | 15.91 | read_m64 at tt, extracted core |
+| CMS gain at M = 64, every corner | 15.68 to 16.32 | 15.85 to 15.93 | read_m64 at all corners, extracted core |
+| CMS gain at M = 16, every corner | 15.68 to 16.32 | 15.83 to 15.88 | read_m16 at all corners, extracted core |
+| Packet read at M = 64, tt | 20 electrons | 20.00 electrons | read_m64 at tt, extracted core |
+| Read noise at M = 64, worst corner | at most 90 uVrms | 82.4 (ss_hot); 68.4 at ss_cold | noise at all corners, extracted core, .noise estimate |
+| Read noise at M = 4 over M = 64 | at least 2.0 | 1.84 to 1.96 (not met) | noise at all corners, extracted core, .noise estimate; the model's row is not built |
+| Read noise at M = 128 (stretch) | at most 70 uVrms | 65.3 to 78.6 | noise at all corners, extracted core, .noise estimate |
+| Integrator swing at ss_cold | at least 1.0 V | 2.09 V | swing at ss_cold, extracted core |
+| Phase margin, preamp | at least 60 deg | 82.9 deg | stability at all corners, schematic preamp |
+| Phase margin, integrator, every code | at least 60 deg | 72.5 deg | stability at all corners, extracted core |
+| Start-up to 1% | at most 20 us | 1.09 us | startup at all corners, extracted core |
+| Residual offset at M = 64, mean and 3 sigma | within 0.5 mV | -0.0099 mV mean, 3 sigma bounds -0.0142 and -0.0055 mV | offset, 20 mismatch samples at tt, extracted core |
+| Channel power at tt, 3.3 V | at most 0.6 mW | 0.285 mW | read_m64 at tt, extracted core |
 | Model against transistors | within 1% | not built | |
-| Full M = 128 read (stretch) | at most 140 us | not measured: the run hit its 50-minute limit; the sequencer's schedule of 352 + 64 M clocks gives 133.5 us | read_m128 at tt, schematic |
-| Hold flatness across phi_R (own row) | at most 160 uV | 0.7 uV or less | read_m64 at all corners, schematic |
-| FD movement in an M = 128 read (own row) | at most 0.01% | 0.17% to 0.88% in the M = 16 and M = 64 reads (not met, numerical); read_m128 hit its time limit | read_m16 and read_m64 at all corners, schematic |
+| Full M = 128 read (stretch) | at most 140 us | 131.5 us | read_m128 at tt, extracted core |
+| Hold flatness across phi_R (own row) | at most 160 uV | 0.72 uV or less | read_m64 at all corners, extracted core |
+| FD movement in an M = 128 read (own row) | at most 0.01% | 1.34% (not met, numerical); 0.19% to 0.85% in the M = 16 and M = 64 reads | read_m128 at tt, extracted core |
 | Phase gap, fall to next rise (own row) | at least 15 ns | 29.8 ns | phase_driver at all corners, schematic |
 | phi to phi_d fall (own row) | at least 5 ns | 14.6 ns | phase_driver at all corners, schematic |
-| C2 step against C1 / C2, codes 0 to 15 (own row) | within 2% | -1.02% to -0.42% | c2_steps at all corners, schematic |
+| C2 step against C1 / C2, codes 0 to 15 (own row) | within 2% | -1.01% to -0.51% | c2_steps at all corners, extracted core |
+| int_core alone, step against C1 / C2 at codes 0 and 15 (own row) | within 2% | -0.45% to +0.17% | int_core_step at all corners, extracted core |
+| int_core DRC and LVS | clean, match | clean, match; 209 by 185 um (38,725 um2) | signoff/int_core.toml |
 | Sequencer bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | logic, Icarus |
 | Sequencer setup and hold slack, 5% derate | at least 0 | 11.18 ns and 0.186 ns | flow, OpenROAD at slow and fast corners |
 | Routed sequencer violations | 0 | 0 | flow |
 
+The planted faults are all caught in that run: the integrator OTA without its output capacitor, drawn and
+in the schematic (pm_integrator), the hold strobe held for a whole slot in the sequencer (logic_bench), and
+a C2 unit of the 8-unit group wired to the 4-unit group's plates in the layout (LVS of int_core).
+
 At the five crossings of `make crossings` (sf at 3.6 V with vddl 1.08 V and -20 C, fs and ff at 3.0 V and
 85 C, tt with the passives at wcs and bcs) the phase gaps, both phase margins, start-up, swing, the M = 16
-gain and hold flatness all held their limits (schematic, `doc/crossings.rst`).
+gain and hold flatness all held their limits, with int_core extracted (`doc/crossings.rst`).
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending` with their
 reasons and best figures. CI prints that list.
@@ -66,19 +75,22 @@ reasons and best figures. CI prints that list.
 
 Two commands do all the set-up on a fresh machine with the tools below:
 
-- `make read` builds the sequencer's co-simulation library and runs one M = 64 read at the typical corner:
-  a warm-up read at M = 1, a dark read, then a 20-electron packet. It prints the packet in electrons
-  (`packet_e`), the CMS gain from the column line (`cms_gain`) and the other figures of the read. The read
-  takes about 10 minutes on one core of an idle machine.
-- `make check` runs what CI runs: the unit tests, then `signoff run signoff/kersamp.toml`, and prints
-  the CPU time of every bench run. `make pending` prints the open items, as CI does after the check.
+- `make read` builds the sequencer's co-simulation library, draws and extracts int_core, and runs one M = 64
+  read at the typical corner: a warm-up read at M = 1, a dark read, then a 20-electron packet. It prints the
+  packet in electrons (`packet_e`), the CMS gain from the column line (`cms_gain`) and the other figures of
+  the read. The read takes about 16 CPU minutes.
+- `make check` runs what CI runs: it draws and extracts int_core (`make layout extracted`), runs the unit
+  tests, then `signoff run signoff/int_core.toml` (DRC, LVS and the core's own row) and
+  `signoff run signoff/kersamp.toml` (the channel), and prints the CPU time of every bench run.
+  `make pending` prints the open items, as CI does after the check.
 - `make noise-table` writes the read noise by device group at every corner (`doc/noise_groups.rst`), and
   `make crossings` runs each block's shortest bench and read_m16 at the crossings of the specification's
   ranges (`doc/crossings.rst`). Neither is part of CI.
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with
-OpenROAD-flow-scripts (`$FLOW_HOME`), the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy,
-scipy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off: it runs the
+OpenROAD-flow-scripts (`$FLOW_HOME`), KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, the
+IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy, scipy and pytest, and the sign-off command
+`signoff`. `signoff` is the project's sign-off: it runs the
 benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -87,12 +99,13 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 | Path | Contents |
 |---|---|
 | `cells/` | one block a file: pixel_sf, column_load, bias_gen, preamp, int_core, hold, phase_driver, phase_driver_n, code_driver; `kersamp.spice` ties them into the channel |
+| `layout/int_core.py` | the int_core layout, a klayout.db script with the kit's PCells; it writes `build/layout/int_core.gds` and `doc/int_core_layout.png` |
 | `rtl/cms_sequencer.sv` | the CMS sequencer |
 | `benches/` | ngspice decks; `benches/cosim/` holds the sequencer's bench wrapper for d_cosim |
 | `tb/` | the sequencer's self-checking testbench and reset test (Icarus) |
 | `flow/` | the sequencer through the kit's OpenROAD flow |
-| `kersamp/` | measurement scripts, the noise bench and the CMS transfer function |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `kersamp/` | measurement scripts, the noise and stability benches, the finger merge of the extracted core, and the CMS transfer function |
+| `signoff/` | the sign-off configurations of the channel and of int_core, the locked limits and the open items |
 | `doc/` | design review, design notes, CPU time of the benches |
 
 ## Benches
@@ -103,12 +116,13 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 | read_m128 | a warm-up read, then one M = 128 packet read | read_time_m128 (stretch), fd_droop |
 | offset | a warm-up read, then a zero-signal read at M = 64 with 20 mismatch samples, referred to the gate by the nominal gain of 16 and the follower's gain from a transfer after the read | offset_m64 |
 | noise | .noise of the sampling and transfer phases through the CMS transfer function | read_noise_m64, read_noise_m128 (stretch) |
-| swing | integrator alone at code 7, a staircase of 0.4 V packets | swing |
-| stability | loop gain of each OTA in each feedback phase, every C2 code (Tian's method), with the probe between each OTA and its own cell's network | pm_preamp, pm_integrator |
+| swing | int_core alone at code 7, a staircase of 0.4 V packets down to the bottom and then up; the swing is read on the rising steps | swing |
+| stability | loop gain of each OTA in each feedback phase, every C2 code (Tian's method); the preamp's probe sits between its OTA and network, the integrator's inside the simulated int_core at the OTA's input gate | pm_preamp, pm_integrator |
 | startup | supply ramp from 0 V, sequencer in reset | startup |
 | phase_driver | the drivers of phi_1, phi_1d, phi_2 and phi_2d replaying two sample slots | phase_gap, phase_delayed_fall |
 | c2_steps | a few samples at codes 0, 1, 3, 7 and 15 through the channel's code inputs | c2_steps |
 | logic, flow | RTL bench with reference model and reset test; OpenROAD flow at slow and fast corners | logic_bench, logic_reset, flow_* |
+| int_core_step (int_core's own configuration) | the extracted core alone, phases from sources through 1 kohm, seven samples at code 0 and at code 15 | int_core_step |
 
 The design review's findings and their covers are in `doc/design_review.rst`, the failures met on the
 way in `doc/design_notes.rst`, and the CPU time of each bench run in `doc/cpu_time.rst`.
