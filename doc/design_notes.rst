@@ -340,6 +340,13 @@ at ff_hot ends 1.09 mV below zero at the output at M = 64 (0.06 to 0.13 mV at th
 of -0.0142 and -0.0055 mV. int_core_step gives -0.45% to +0.17% on the extracted core and -0.07% and -0.05%
 on the schematic with its old wire estimates (tt), the difference being the coupling of the bank's wiring.
 
+**The C2 steps were read on the phase edges.** The c2_steps row read the output at the falls of phi_1d and
+phi_2d, where the edges kick it, and on the extracted core by up to 1 mV at code 15. It now uses the same
+measure as int_core_step, which reads two clocks before each fall. On the c2.dat files of the CI run of
+5cd0579 (extracted core) the row went from -1.01% to -0.51% read on the edges to -0.34% to +0.27% read two
+clocks before them, and the steps now rise with the code (-0.30% at code 0 to +0.25% at code 15 at tt), as
+the bank's wiring capacitance to vg predicts. The two-group swap of the review's case C1 still reads -33%.
+
 **The integrator's planted fault follows the layout.** The fault that leaves out the integrator OTA's output
 unit patched only the schematic, which the channel no longer simulates. It now leaves Cc out of the schematic
 and the layout script together, as a designer who forgot it would, and the fault check rebuilds the layout

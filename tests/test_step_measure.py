@@ -60,6 +60,15 @@ def test_factor_of_two_and_sign():
     assert errors[15] == pytest.approx(-200, abs=0.05)
 
 
+def test_swapped_groups_show_at_code_3():
+    """The 2-unit and 4-unit groups swapped: code 3 selects 1 + 1 + 4 units, so C2 is 6 C1 and not 4 C1."""
+    codes = [0, 1, 3, 7, 15]
+    ratios = [1, 1 / 2, 1 / 6, 1 / 8, 1 / 16]
+    errors = step_measure.step_errors(integrator(codes, ratios), VDD / 2, LEAD, codes, 3, 3)
+    assert errors[3] == pytest.approx(-33.33, abs=0.05)
+    assert abs(errors[7]) < 0.01 and abs(errors[1]) < 0.01
+
+
 def test_one_unit_short_at_code_15():
     """C2 of 15 units instead of 16 gives a step 16 / 15 too large."""
     codes = [0, 15]

@@ -53,7 +53,7 @@ minutes). `make check` renews the whole table in `build/signoff/kersamp/spec/tab
 | FD movement in an M = 128 read (own row) | at most 0.01% | 1.34% (not met, numerical); 0.19% to 0.85% in the M = 16 and M = 64 reads | read_m128 at tt, extracted core |
 | Phase gap, fall to next rise (own row) | at least 15 ns | 29.8 ns | phase_driver at all corners, schematic |
 | phi to phi_d fall (own row) | at least 5 ns | 14.6 ns | phase_driver at all corners, schematic |
-| C2 step against C1 / C2, codes 0 to 15 (own row) | within 2% | -1.01% to -0.51% | c2_steps at all corners, extracted core |
+| C2 step against C1 / C2, codes 0 to 15 (own row) | within 2% | -0.34% to +0.27% | c2_steps at all corners, extracted core |
 | int_core alone, step against C1 / C2 at codes 0 and 15 (own row) | within 2% | -0.45% to +0.17% | int_core_step at all corners, extracted core |
 | int_core DRC and LVS | clean, match | clean, match; 209 by 185 um (38,725 um2) | signoff/int_core.toml |
 | Sequencer bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | logic, Icarus |
