@@ -164,7 +164,8 @@ Findings on the revised plan
        makes one packet read at tt.
      - The CPU table of the CI run with a budget line for each bench (``doc/cpu_time.rst``): 274 CPU minutes
        and 44.5 minutes on 8 cores for the CI run of 7d14784, with the extracted core and a finished
-       read_m128 (default solver, 12.6 CPU minutes). *Open*: the CPU total is over its 200 minutes and
+       read_m128 (default solver, 12.6 CPU minutes), and 344 CPU minutes and 57 minutes for the run of
+       dc72f9a on the same machine three hours later. *Open*: the CPU total is over its 200 minutes and
        read_m64 over its 15 minutes a run (``ci_time`` in ``signoff/pending``).
    * - R8
      - The dark read was the first frame after the operating point, which can differ from later frames.

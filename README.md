@@ -28,7 +28,7 @@ channel figure below simulates its extraction (capacitance only, with the finger
 `make extracted`). The other blocks are simulated from their schematics. Simulations are ngspice 45 with the
 kit's models. The noise figures are .noise estimates passed through the CMS transfer function and referred to
 the follower gate. Each figure names the bench that made it, and "all corners" means tt, ss_cold, ss_hot and
-ff_hot. The figures come from one clean-clone run of `make check` on an 8-core machine (commit 7d14784, 44.5
+ff_hot. The figures come from one clean-clone run of `make check` on an 8-core machine (commit dc72f9a, 57
 minutes). `make check` renews the whole table in `build/signoff/kersamp/spec/table.md` and
 `build/signoff/int_core/spec/table.md`.
 
