@@ -107,55 +107,46 @@ def test_input_device_of_the_small_schematic():
                       "model": "sg13_hv_nmos"}
 
 
-@pytest.mark.parametrize("garble", [
-    "no_core", "no_vg", "narrow_finger", "extra_device", "missing_finger", "short_finger", "pmos_finger",
-    "no_gate_on_vg", "vg_ota_taken", "vg_port", "no_ends", "ota_net_missing",
-])
+EXTRACTED_GARBLES = {
+    "no_core": [("int_core", "int_kern")],
+    "no_vg": [(" vg ", " vx ")],
+    "narrow_finger": [("X7 xota_tail vg xota_x2 vss sg13_hv_nmos w=10u", "X7 xota_tail vg xota_x2 vss sg13_hv_nmos w=5u")],
+    "extra_device": [("X18 vg phi out", "X18 out vg phi")],
+    "missing_finger": [("X7 xota_tail vg xota_x2", "X7 xota_tail vref xota_x2")],
+    "short_finger": [("X5 xota_x2 vg xota_tail vss sg13_hv_nmos w=10u l=1u",
+                      "X5 xota_x2 vg xota_tail vss sg13_hv_nmos w=10u l=0.5u")],
+    "pmos_finger": [("X3 xota_tail vg xota_x2 vss sg13_hv_nmos", "X3 xota_tail vg xota_x2 vss sg13_hv_pmos")],
+    "no_gate_on_vg": [("xota_x2 vg xota_tail", "xota_x2 vref xota_tail"), ("xota_tail vg xota_x2", "xota_tail vref xota_x2")],
+    "vg_ota_taken": [("Cw1 vg vss", "Cw1 vg_ota vss")],
+    "vg_port": [("ib vdd vss\n", "ib vdd vss vg\n")],
+    "no_ends": [(".ends int_core", "")],
+    "ota_net_missing": [("xota_y14", "xota_y15")],
+}
+
+SCHEMATIC_GARBLES = {
+    "two_otas": [("Xota vref vg out", "Xota2 vref vg out ib vdd vss integrator_ota\nXota vref vg out")],
+    "device_on_vg": [("Xnet pre", "XM_extra out vg vss vss sg13_hv_nmos w=1u l=1u\nXnet pre")],
+    "no_ota_on_vg": [("Xota vref vg out", "Xota vref vref out")],
+}
+
+
+def garbled(text, replacements):
+    for old, new in replacements:
+        text = text.replace(old, new)
+    return text
+
+
+@pytest.mark.parametrize("garble", sorted(EXTRACTED_GARBLES))
 def test_garbled_extraction_fails(garble):
-    text = EXTRACTED
-    if garble == "no_core":
-        text = text.replace("int_core", "int_kern")
-    elif garble == "no_vg":
-        text = text.replace(" vg ", " vx ")
-    elif garble == "narrow_finger":
-        text = text.replace("X7 xota_tail vg xota_x2 vss sg13_hv_nmos w=10u",
-                            "X7 xota_tail vg xota_x2 vss sg13_hv_nmos w=5u")
-    elif garble == "extra_device":
-        text = text.replace("X18 vg phi out", "X18 out vg phi")
-    elif garble == "missing_finger":
-        text = text.replace("X7 xota_tail vg xota_x2", "X7 xota_tail vref xota_x2")
-    elif garble == "short_finger":
-        text = text.replace("X5 xota_x2 vg xota_tail vss sg13_hv_nmos w=10u l=1u",
-                            "X5 xota_x2 vg xota_tail vss sg13_hv_nmos w=10u l=0.5u")
-    elif garble == "pmos_finger":
-        text = text.replace("X3 xota_tail vg xota_x2 vss sg13_hv_nmos", "X3 xota_tail vg xota_x2 vss sg13_hv_pmos")
-    elif garble == "no_gate_on_vg":
-        text = text.replace("xota_x2 vg xota_tail", "xota_x2 vref xota_tail").replace("xota_tail vg xota_x2",
-                                                                                      "xota_tail vref xota_x2")
-    elif garble == "vg_ota_taken":
-        text = text.replace("Cw1 vg vss", "Cw1 vg_ota vss")
-    elif garble == "vg_port":
-        text = text.replace("ib vdd vss\n", "ib vdd vss vg\n", 1)
-    elif garble == "no_ends":
-        text = text.replace(".ends int_core", "")
-    elif garble == "ota_net_missing":
-        text = text.replace("xota_y14", "xota_y15")
+    text = garbled(EXTRACTED, EXTRACTED_GARBLES[garble])
     assert text != EXTRACTED
     with pytest.raises(ProbeError):
         probe_core(text, SCHEMATIC)
 
 
-@pytest.mark.parametrize("garble", ["no_ota_definition", "two_otas", "device_on_vg", "no_ota_on_vg"])
-def test_garbled_schematic_fails(garble):
-    text = SCHEMATIC
-    if garble == "no_ota_definition":
-        text = text[:text.index(".subckt integrator_ota")]
-    elif garble == "two_otas":
-        text = text.replace("Xota vref vg out", "Xota2 vref vg out ib vdd vss integrator_ota\nXota vref vg out")
-    elif garble == "device_on_vg":
-        text = text.replace("Xnet pre", "XM_extra out vg vss vss sg13_hv_nmos w=1u l=1u\nXnet pre")
-    elif garble == "no_ota_on_vg":
-        text = text.replace("Xota vref vg out", "Xota vref vref out")
+@pytest.mark.parametrize("text", [SCHEMATIC[:SCHEMATIC.index(".subckt integrator_ota")]]
+                         + [garbled(SCHEMATIC, SCHEMATIC_GARBLES[name]) for name in sorted(SCHEMATIC_GARBLES)])
+def test_garbled_schematic_fails(text):
     assert text != SCHEMATIC
     with pytest.raises(ProbeError):
         probe_core(text, SCHEMATIC)
