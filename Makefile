@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kersamp.toml
 
-.PHONY: all read check test signoff pending cputime noise-table crossings clean layout extracted
+.PHONY: all read check test signoff pending cputime noise-table datasheet crossings clean layout extracted
 
 all: cosim
 
@@ -37,6 +37,14 @@ noise-table:
 	$(SIGNOFF) sim $(CONFIG) noise_groups --schematic -j 2 --corner tt,ss_cold,ss_hot,ff_hot
 	$(PYTHON) -m kersamp.noise_groups $(NOISE_GROUPS)/tt/noise_groups.json $(NOISE_GROUPS)/ss_cold/noise_groups.json \
 	    $(NOISE_GROUPS)/ss_hot/noise_groups.json $(NOISE_GROUPS)/ff_hot/noise_groups.json --out doc/noise_groups.rst
+
+# The datasheet's generated parts from the last whole signoff run: the table of characteristics, the
+# model's noise by group beside the .noise estimate, and the plots. RUN names that run in the captions.
+RUN ?= the last signoff run
+datasheet:
+	$(PYTHON) -m kersamp.datasheet_table --name "$(RUN)" --out doc/datasheet_table.rst
+	$(PYTHON) -m kersamp.model_table --out doc/noise_model.rst --note "Run: $(RUN)."
+	$(PYTHON) -m kersamp.datasheet_plots --name "$(RUN)" --out doc
 
 # Each block's shortest bench and read_m16 at the crossings of the specification's ranges, outside CI;
 # rewrites doc/crossings.rst whatever the verdict

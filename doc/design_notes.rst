@@ -352,3 +352,397 @@ unit patched only the schematic, which the channel no longer simulates. It now l
 and the layout script together, as a designer who forgot it would, and the fault check rebuilds the layout
 and the extraction in its copy (``make layout extracted``).
 
+Noise model
+-----------
+
+**Overlap capacitance left out of G_nSF.** The model's G_nSF = 1 + A Cgs / C_FD came out at 1.74 at tt against
+2.14 from the follower's .noise with the FD floating and driven. PSP's operating-point cgs and cgg leave out
+the overlap capacitances, which on the hv device are about half the gate's (cgsol 1.18 fF of 3.5 fF). The
+model bench now adds cgsol (and cgdol for the OTA inputs), and the two G_nSF agree within 0.3% at every
+corner. The bench stops if they differ by more than 10%.
+
+**kT/C1 twice too large.** With the paper's kT/C1 for each opening of C1, the model's white variance at M = 4
+was 2820 uV2 from C1 alone at tt, against 1560 uV2 from C1's switches in the .noise estimate, and the
+model's ratio was 2.04 at tt against 1.906. C1's switches close their loop through the preamp output (in
+sampling) or through vg, C2 and the output load (in transfer), and above the amplifiers' bandwidth those
+nodes are held only by their own capacitance. The switches' kT then divides between C1 and that node, so C1
+keeps kT / C1 times C_node / (C1 + C_node). With that, the two terms are 744 and 667 uV2 at M = 4 (.noise:
+886 and 674), and the model's ratio at tt is 1.989. The model's white variance at M = 4 is still about 20%
+above the .noise estimate, mostly in the column current source and the preamp, whose noise the model
+band-limits with single poles from gm and capacitance (model bench and noise bench at tt, extracted core).
+The model therefore reads the ratio a little high, not low: 1.92 to 2.07 against 1.84 to 1.96 from .noise.
+
+**Model gain 1% above the transistors.** With the finite OTA gains and the parasitics alone, the model's
+gain at M = 64 was 16.00 at every corner, 0.8% to 1.1% above the first transistor reads of model_gain. A
+read with the waveforms saved (ff_hot) showed the integrator exact to 0.1% (hold step over pre step, 0.12507
+for 0.125) and the preamp output 0.5% short of its settled level when phi_1 opens: C1 arrives empty, pulls
+pre down by about a fifth of the step, and the recovery has a tail of about 49 ns, slower than the preamp's
+single pole of 37 ns, so the paper's single-pole settling gave only 0.2%. The model bench now runs a short
+block transient (model_settling: the pixel, the preamp and int_core over six slots, the FD stepped by 12 mV)
+and the model takes the share of the step that C1 misses from it (0.49% at tt). Against the final
+transistor reads of model_gain (tt 15.918, ss_cold 15.888, ss_hot 15.839, ff_hot 15.849, extracted core,
+before the CI run) the model gives 15.927, 15.940, 15.859 and 15.938, that is +0.06%, +0.33%, +0.13% and
++0.56%. The rest at ff_hot is the dark output, which the read does not subtract (0.61% of the step there),
+and a 0.5% loss of the preamp's settled gain at that corner that the model does not explain.
+
+The transistor read of model_gain has no XSPICE device, so ngspice leaves trtol at its default of 7 there,
+while every read deck runs at the 1 that XSPICE forces. At 7 the ss_cold gain moved by 0.8% with the edge
+and reltol, and the deck now sets trtol = 1. At ss_cold, halving reltol from 5e-4 moves its gain by 0.11%
+(15.888 to 15.905), just over the 0.1% rule, and 1e-4 gives 15.909. The deck keeps read_m64's 5e-4.
+
+**Noise ratio of M = 4 to M = 64, three attempts.** The row asks at least 2.0 at every corner. The channel
+noise bench (extracted int_core, a .noise estimate) gives 1.896 at tt, 1.839 at ss_cold, 1.846 at ss_hot and
+1.959 at ff_hot. The follower's own 1/f is 76% of the M = 64 variance at tt, and the other 1/f sources (column
+load, bias generator, preamp input pair, preamp mirror, integrator OTA) are another 9%. Each attempt below
+lowered one of those by a larger gate area at the same W/L and the same current. The group figures come from
+the noise_groups bench with every block from its schematic (as the noise table is made), and run about 0.01
+above the noise bench in ratio.
+
+The attempts taught us one thing the architecture's noise budget does not say. The ratio rises only if the
+white part of the M = 4 variance stays as it is. A larger gate on a mirror's diode node lowers that node's
+pole, which filters the mirror's and the bias chain's white noise at M = 4 far more than at M = 64, so the ratio
+falls although the 1/f part is cut as intended. A larger gate inside the preamp lowers its phase margin, which
+raises the white noise at M = 4, so part of the rise is white noise and not 1/f.
+
+Attempt 1, column load. XM_in_b and XM_out_b went from 1/8 um to 2/16 um (W/L, current and top devices
+unchanged). The load's 1/f fell by a factor of 4, but the larger gate area on ib filtered the white noise of
+the load and of the bias generator at M = 4 (white at M = 4 from 11990 to 10605 uV2 at tt), and the ratio fell
+at every corner. pixel_dc at ss_hot: column time constant 29.3 ns (29.5 ns before), sink change from 1.4 V to
+0.5 V -1.05% (-1.30% before), bias currents unchanged. Not adopted.
+
+Attempt 2, bias generator and preamp mirror. In the bias generator every long device was given four times
+its area (NMOS 1/8 to 2/16 um, PMOS 1/4 to 2/8 um). Its 1/f fell by a factor of 4, and the ratio fell by
+0.005 to 0.007 for the reason of attempt 1 (pgate and ib filter more white noise). Not adopted. In the preamp,
+M8 and M9 (the PMOS mirror) went from 16/1 um to 32/2 um. The mirror group's 1/f fell from 141 to 34 uV2 at
+M = 64 (tt), the M = 64 noise fell at every corner, and the ratio rose at every corner by 0.026 to 0.030. The
+preamp phase margin fell from 82.9 to 75.1 degrees (worst, ff_hot) and its unity-gain frequency by 4% to 6%.
+About half of the ratio's rise is the 1/f cut (1.910 to 1.923 at tt with the white parts held at their old
+values) and half is white noise at M = 4, which rose by 3.3% at tt with the lower phase margin. A mirror of
+22.4/1.4 um (twice the area) gave about half the rise (1.896 to 1.909 at tt, noise bench) at 80.0 degrees.
+The 32/2 um mirror raises the ratio at every corner and eases no other row we ran, but half of its rise is
+white noise and it costs 8 degrees of phase margin, so it is not adopted either; the read benches were not
+run with it.
+
+Attempt 3, preamp input pair. With the mirror of attempt 2 in place, the largest 1/f source other than the follower is the input
+pair (156 uV2 at M = 64, tt). M1 and M2 went from 32/2 um to 44.8/2.8 um on top of the 32/2 um mirror. The
+pair's 1/f fell by 41% and the ratio reached 1.881 at ss_cold and 2.009 at ff_hot. Of its rise over attempt
+2, only 0.003 is 1/f: the white variance at M = 4 rose by another 3.4% (6.8% over the original at tt) because
+the larger input capacitance and the lower loop gain bandwidth (12.1 against 13.8 MHz at tt) reshape the
+preamp's noise. The phase margin fell to 74.0 degrees. The gain rows were not run. Not adopted, because the
+rise comes mostly from white noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Before (noise bench)
+     - 140.2 / 73.9 / 1.896
+     - 125.8 / 68.4 / 1.839
+     - 152.1 / 82.4 / 1.846
+     - 157.3 / 80.3 / 1.959
+   * - 1, column load at 2/16 um
+     - 134.9 / 73.0 / 1.848
+     - 121.8 / 67.7 / 1.799
+     - 146.7 / 81.4 / 1.801
+     - 150.6 / 79.1 / 1.903
+   * - 2, bias generator at four times the area
+     - 138.4 / 73.2 / 1.890
+     - 124.4 / 67.9 / 1.833
+     - 150.2 / 81.6 / 1.841
+     - 155.1 / 79.4 / 1.952
+   * - 2, preamp mirror at 32/2 um
+     - 141.2 / 73.4 / 1.924
+     - 126.5 / 67.9 / 1.865
+     - 153.0 / 81.7 / 1.872
+     - 158.7 / 79.8 / 1.989
+   * - 2, preamp mirror at 22.4/1.4 um
+     - 140.3 / 73.5 / 1.909
+     - 125.9 / 68.0 / 1.851
+     - 152.1 / 81.9 / 1.858
+     - 157.5 / 79.9 / 1.972
+   * - 3, mirror at 32/2 um and input pair at 44.8/2.8 um
+     - 142.2 / 73.2 / 1.942
+     - 127.3 / 67.7 / 1.881
+     - 153.7 / 81.4 / 1.888
+     - 160.1 / 79.7 / 2.009
+
+
+Each cell gives read_noise_m4_uv / read_noise_m64_uv (uVrms) / noise_ratio_m4_m64, from the noise bench with
+the extracted core, a .noise estimate.
+
+The 1/f parts of the groups that changed, in uV2 at M = 4 and M = 64, from the noise_groups bench
+(schematic, .noise estimate):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Follower
+     - Column load
+     - Bias generator
+     - Preamp pair
+     - Preamp mirror
+     - Other 1/f
+     - White, total
+   * - Before
+     - tt
+     - 7300 / 4188
+     - 113 / 65.7
+     - 148 / 104
+     - 275 / 156
+     - 171 / 141
+     - 769 / 501
+     - 11990 / 811
+   * - Before
+     - ss_cold
+     - 6388 / 3664
+     - 82 / 47.8
+     - 110 / 76.5
+     - 247 / 141
+     - 154 / 127
+     - 651 / 425
+     - 9088 / 617
+   * - Before
+     - ss_hot
+     - 8967 / 5236
+     - 152 / 90.0
+     - 200 / 142
+     - 357 / 206
+     - 220 / 184
+     - 1011 / 669
+     - 13564 / 915
+   * - Before
+     - ff_hot
+     - 8374 / 4812
+     - 151 / 88.0
+     - 199 / 139
+     - 311 / 176
+     - 196 / 162
+     - 925 / 603
+     - 16029 / 1080
+   * - 1
+     - tt
+     - 7301 / 4188
+     - 27 / 16.4
+     - 143 / 103
+     - 275 / 156
+     - 171 / 141
+     - 679 / 452
+     - 10605 / 724
+   * - 1
+     - ss_cold
+     - 6389 / 3664
+     - 20 / 11.9
+     - 106 / 76.3
+     - 247 / 141
+     - 154 / 127
+     - 585 / 389
+     - 8142 / 558
+   * - 1
+     - ss_hot
+     - 8968 / 5236
+     - 38 / 22.8
+     - 194 / 141
+     - 357 / 206
+     - 220 / 184
+     - 891 / 602
+     - 12023 / 819
+   * - 1
+     - ff_hot
+     - 8375 / 4812
+     - 37 / 22.1
+     - 192 / 139
+     - 310 / 176
+     - 196 / 161
+     - 804 / 537
+     - 14027 / 956
+   * - 2, bias generator
+     - tt
+     - 7299 / 4187
+     - 113 / 65.7
+     - 36 / 25.5
+     - 275 / 156
+     - 170 / 141
+     - 657 / 423
+     - 11599 / 786
+   * - 2, bias generator
+     - ss_cold
+     - 6387 / 3663
+     - 82 / 47.8
+     - 27 / 18.8
+     - 247 / 141
+     - 154 / 127
+     - 568 / 367
+     - 8817 / 600
+   * - 2, bias generator
+     - ss_hot
+     - 8967 / 5235
+     - 152 / 90.0
+     - 49 / 35.2
+     - 357 / 206
+     - 220 / 184
+     - 861 / 563
+     - 13135 / 888
+   * - 2, bias generator
+     - ff_hot
+     - 8372 / 4811
+     - 151 / 88.0
+     - 48 / 34.4
+     - 310 / 176
+     - 196 / 161
+     - 775 / 499
+     - 15471 / 1046
+   * - 2, mirror 32/2 um
+     - tt
+     - 7321 / 4189
+     - 113 / 65.7
+     - 149 / 104
+     - 276 / 156
+     - 44 / 33.9
+     - 644 / 395
+     - 12384 / 835
+   * - 2, mirror 32/2 um
+     - ss_cold
+     - 6406 / 3665
+     - 83 / 47.8
+     - 110 / 76.6
+     - 248 / 141
+     - 39 / 30.6
+     - 537 / 328
+     - 9370 / 634
+   * - 2, mirror 32/2 um
+     - ss_hot
+     - 8991 / 5237
+     - 153 / 90.0
+     - 200 / 142
+     - 358 / 206
+     - 55 / 43.5
+     - 847 / 529
+     - 13982 / 941
+   * - 2, mirror 32/2 um
+     - ff_hot
+     - 8400 / 4814
+     - 151 / 88.0
+     - 200 / 139
+     - 311 / 176
+     - 51 / 39.3
+     - 782 / 481
+     - 16586 / 1115
+   * - 2, mirror 22.4/1.4 um
+     - tt
+     - 7307 / 4188
+     - 113 / 65.7
+     - 149 / 104
+     - 275 / 156
+     - 85 / 69.2
+     - 684 / 430
+     - 12099 / 817
+   * - 2, mirror 22.4/1.4 um
+     - ss_cold
+     - 6394 / 3664
+     - 82 / 47.8
+     - 110 / 76.6
+     - 248 / 141
+     - 77 / 62.8
+     - 574 / 360
+     - 9169 / 622
+   * - 2, mirror 22.4/1.4 um
+     - ss_hot
+     - 8975 / 5236
+     - 153 / 90.0
+     - 200 / 142
+     - 357 / 206
+     - 109 / 89.9
+     - 900 / 575
+     - 13678 / 922
+   * - 2, mirror 22.4/1.4 um
+     - ff_hot
+     - 8382 / 4813
+     - 151 / 88.0
+     - 199 / 139
+     - 311 / 176
+     - 98 / 79.5
+     - 828 / 521
+     - 16178 / 1090
+   * - 3
+     - tt
+     - 7297 / 4188
+     - 113 / 65.7
+     - 160 / 111
+     - 163 / 92.2
+     - 60 / 45.1
+     - 558 / 349
+     - 12806 / 862
+   * - 3
+     - ss_cold
+     - 6384 / 3663
+     - 82 / 47.8
+     - 119 / 82.0
+     - 145 / 82.2
+     - 52 / 39.6
+     - 454 / 284
+     - 9676 / 654
+   * - 3
+     - ss_hot
+     - 8964 / 5236
+     - 152 / 90.0
+     - 212 / 150
+     - 208 / 120
+     - 71 / 55.0
+     - 725 / 462
+     - 14373 / 966
+   * - 3
+     - ff_hot
+     - 8371 / 4812
+     - 151 / 88.0
+     - 215 / 149
+     - 186 / 105
+     - 73 / 53.8
+     - 693 / 435
+     - 17192 / 1153
+
+
+"Other 1/f" is every 1/f part but the follower's. The integrator OTA's 1/f (62 / 35.6 uV2 at tt) did not
+move in any attempt, because int_core is drawn and was not changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Preamp phase margin, worst (corner)
+     - Preamp unity-gain frequency, tt
+     - Integrator phase margin, worst
+   * - Before
+     - 82.9 deg (ff_hot)
+     - 4.55 to 13.76 MHz
+     - 72.5 deg (ff_hot)
+   * - 2, mirror 32/2 um
+     - 75.1 deg (ff_hot)
+     - 4.51 to 13.09 MHz
+     - 72.5 deg
+   * - 2, mirror 22.4/1.4 um
+     - 80.0 deg (ff_hot)
+     - 4.54 to 13.61 MHz
+     - 72.5 deg
+   * - 3
+     - 74.0 deg (ff_hot)
+     - 4.12 to 12.11 MHz
+     - 72.5 deg
+
+
+These come from the stability bench at every corner (schematic preamp, extracted core). The column time
+constant and power were not rerun for the preamp changes, because pixel_dc holds no preamp and no bias current
+changed. The read benches (gain, swing through the channel, power) were not run for any attempt.
+
+Why 2.0 is not reached. No attempt was adopted. The best ratio of all attempts is 1.881 at ss_cold (noise
+bench, attempt 3, mostly white noise). With every 1/f source but the follower's removed and the white parts as
+they were, the noise_groups bench gives at most 1.964 at tt, 1.901 at ss_cold, 1.914 at ss_hot and 2.035 at
+ff_hot. Reaching 2.0 with the rest unchanged needs the follower's own 1/f variance cut to 0.79 of its value at
+tt and 0.67 at ss_cold, which is the follower geometry and current already ruled out in the architecture's
+noise budget and in design review R10 and R11. Raising the white noise at M = 4 would lift the ratio, and is
+not done.

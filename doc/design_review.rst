@@ -60,8 +60,9 @@ Findings on the plan
      - serious
      - Both noise rows are budgeted together, the floor is held to 70 uV, and both are met by lowering the
        floor, never by adding white noise.
-     - The ratio at ss_cold is printed by the noise_pixel and noise benches. The model's row
-       ``noise_ratio_m4_m64`` is *open* until the model is built.
+     - The ratio is printed by the noise bench (.noise estimate) and by the model bench, whose figure the row
+       ``noise_ratio_m4_m64`` holds. The row is *unmet* after three recorded attempts (design notes, Noise
+       model) and stays in ``signoff/pending``.
    * - R6
      - At the plan's rate the runs behind the rows needed 120 to 130 CPU minutes, the offset row alone about 40.
      - serious
@@ -104,7 +105,9 @@ Findings on the plan
      - Phases decoded from a counter glitch at clock edges, which d_cosim cannot show.
      - minor
      - Every phase and code bit comes from a flip-flop.
-     - The RTL drives each output from a register; the check on the synthesised netlist is *open* with the flow.
+     - The RTL drives each output from a register. The flow bench traces every output of the routed netlist
+       (row ``flow_outputs_from_flop``): clamp and phi_r, which reset high, leave a reset-low flip-flop
+       through an inverter, so the row is *unmet* and stands in ``signoff/pending``.
    * - m8
      - The OTAs were sized at their heaviest load.
      - minor
@@ -166,7 +169,10 @@ Findings on the revised plan
        and 44.5 minutes on 8 cores for the CI run of 7d14784, with the extracted core and a finished
        read_m128 (default solver, 12.6 CPU minutes), and 344 CPU minutes and 57 minutes for the run of
        dc72f9a on the same machine three hours later. *Open*: the CPU total is over its 200 minutes and
-       read_m64 over its 15 minutes a run (``ci_time`` in ``signoff/pending``).
+       read_m64 over its 15 minutes a run (``ci_time`` in ``signoff/pending``). model_gain reads one
+       200-electron packet with no dark read. Its dark output, run once at three corners, is 0.09% of the step
+       at tt and 0.07% at ss_cold but 0.61% at ff_hot (the same leakage that gives read_m64 its -1.09 mV dark
+       output there), and gain_error_pct includes it.
    * - R8
      - The dark read was the first frame after the operating point, which can differ from later frames.
      - serious
@@ -187,8 +193,10 @@ Findings on the revised plan
      - Removing every 1/f source but the follower's lifts the noise ratio only from 1.84 to about 1.89.
      - serious
      - The follower's geometry is at its optimum; the other 1/f sources are tried in turn.
-     - The table of 1/f and white variance by device group (``doc/noise_groups.rst``, made by
-       ``make noise-table``). The recorded attempts come with the model.
+     - The model's table of 1/f and white variance by device group beside the .noise estimate
+       (``doc/noise_model.rst``, ``make datasheet``), the .noise table by device group
+       (``doc/noise_groups.rst``, ``make noise-table``), and three recorded attempts in the design notes.
+       None reached 2.0.
    * - R11
      - At 2 uA the follower's column time constant is 63 to 83 ns against 25 ns.
      - serious

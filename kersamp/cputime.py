@@ -15,15 +15,13 @@ COMMAND = re.compile(r"^cpu_s = (\S+)", re.M)
 
 # CPU minutes a run may take in a whole signoff run, and the runs CI makes of each bench. CI stops at
 # 120 minutes and its machine may have only 2 cores, so the whole budget is held to 200 CPU minutes.
-# model and model_gain are not built yet; theirs are estimates (model: block simulations only,
-# model_gain: one 200-electron packet read at M = 64 with no dark read).
 BUDGET = {
     "c2_steps": (4, 4.0),
     "flow": (1, 3.0),
     "int_core_step": (4, 0.4),
     "logic": (1, 0.5),
-    "model": (4, 1.0),
-    "model_gain": (4, 5.0),
+    "model": (4, 0.5),
+    "model_gain": (4, 2.5),
     "noise": (4, 0.5),
     "offset": (20, 4.0),
     "phase_driver": (4, 0.2),
@@ -34,7 +32,6 @@ BUDGET = {
     "startup": (4, 0.5),
     "swing": (1, 1.5),
 }
-NOT_BUILT = ("model", "model_gain")
 
 
 class TimeError(Exception):
@@ -108,7 +105,7 @@ def budget_table(rows):
     for bench in sorted(set(BUDGET) | set(taken)):
         runs, each = BUDGET.get(bench, (None, None))
         values = taken.get(bench, [])
-        longest = f"{max(values):.1f}" if values else ("not built" if bench in NOT_BUILT else "no run")
+        longest = f"{max(values):.1f}" if values else "no run"
         over = []
         if runs is None:
             over.append("no budget line")
@@ -119,8 +116,7 @@ def budget_table(rows):
                   f"     - {runs * each:.1f}" if runs is not None else "     - none",
                   f"     - {sum(values):.1f}", f"     - {' '.join(over)}"]
     budget = sum(runs * each for runs, each in BUDGET.values())
-    lines += ["", f"Budget: {budget:.1f} CPU minutes, of which {sum(BUDGET[b][0] * BUDGET[b][1] for b in NOT_BUILT):.1f}"
-              " are estimates for benches not built yet.", ""]
+    lines += ["", f"Budget: {budget:.1f} CPU minutes.", ""]
     return lines
 
 

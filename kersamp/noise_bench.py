@@ -10,10 +10,14 @@ from pathlib import Path
 import numpy as np
 
 from kersamp import cms, cpu, noise_groups
-from kersamp.noise_groups import WHITE_GENERATORS
 
 ROOT = Path(__file__).resolve().parent.parent
-FD_MODEL = ROOT / "benches" / "fd_model.spice"
+CELLS = ROOT / "cells"
+BENCHES = ROOT / "benches"
+FD_MODEL = BENCHES / "fd_model.spice"
+PIXEL_DECK = BENCHES / "noise_pixel.sp"
+SAMPLING_DECK = BENCHES / "noise_sampling.sp"
+TRANSFER_DECK = BENCHES / "noise_transfer.sp"
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
@@ -22,8 +26,6 @@ ELECTRON = 1.602176634e-19
 # applied here as one pole. The channel decks simulate the preamp itself.
 PREAMP_BANDWIDTH = 6e6
 
-NOISE_SWEEP = "dec 40 1 10g"
-GAIN_FREQUENCY = 1e3
 GNSF_BAND = (1e3, 1e5)
 M_VALUES = (4, 64, 128)
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDDL")
@@ -41,7 +43,13 @@ GROUPS_TOLERANCE = 1e-6
 # each group integrated on its own, with its own log-log interpolation
 DIRECT_TOLERANCE = 0.01
 
-LOAD_DEVICES = ("xload.xm_in_b", "xload.xm_in_t", "xload.xm_out_b", "xload.xm_out_t")
+# wrdata columns of the decks
+PIXEL_VECTORS = {"total": "onoise_spectrum", "sf_total": "sf_total", "sf_white": "sf_white",
+                 "load": "load_total", "select": "sel_total"}
+CHANNEL_VECTORS = {"total": "onoise_spectrum"}
+
+GATES = ("floating", "driven")
+PHASES = ("phi_r", "phi_1", "phi_1d", "phi_2", "phi_2d")
 
 
 class BenchError(Exception):
@@ -128,111 +136,121 @@ def check_level(value, target, tolerance, what):
         raise BenchError(f"{what} sits at {value:.4g} V, more than {tolerance} V from {target:.4g} V")
 
 
-# Deck pieces
+# Decks
 
-def header(env, title):
-    return [
-        title,
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        f".include {FD_MODEL}",
-        "",
-        f"Vsupply vdd_src 0 {env['SIGNOFF_VDD']}",
-        "Rsupply vdd_src vdd 1",
-        "Vref_src vref_src 0 1.2",
-        "Rref vref_src vref 100",
-        "Cref vref 0 10p",
-        "",
-    ]
+PARAMETER = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|[^\s{}]+)")
+SETTING = re.compile(r"^(\s*set\s+)([A-Za-z_]\w*)(\s*=\s*)\S+\s*$", re.I)
+FUNCTION = re.compile(r"^\.func\s+\w+\s*\(([^)]*)\)", re.I)
+EXPRESSION = re.compile(r"\{([^}]*)\}")
+NAME = re.compile(r"(?<![\w.])([A-Za-z_]\w*)(?!\w|\s*\()")
+VARIABLE = re.compile(r"\$([A-Za-z_]\w*)")
 
 
-def noise_control(output, psd_file, lets, vectors, prints, nodes, raw_file=None):
-    """.noise, then the gain at GAIN_FREQUENCY, then the operating point of the given nodes.
+def spice_value(value):
+    text = repr(value) if isinstance(value, float) else str(value)
+    if not text or re.search(r"[\s{}]", text):
+        raise BenchError(f"{text!r} can't stand as a deck value")
+    return text
 
-    With raw_file, every vector of the noise plot (each device and generator) is written there too.
+
+def fill_deck(path, env, parameters=None, variables=None):
+    """The deck at this corner: signoff's models and cells in place of its own, and the given values.
+
+    parameters set .param values, variables the 'set' lines of the control block. Each must be
+    defined exactly once in the deck, so that a misspelt name fails instead of leaving a default.
     """
-    raw = [] if raw_file is None else ["set filetype=binary", f"write {raw_file}"]
-    return [
-        ".control",
-        "* The default gmin (1e-12 S) outweighs every 1e15 ohm path and pulls those nodes to 0 V",
-        "* after the first analysis, so gmin is set far below it.",
-        "option gmin=1e-20",
-        "set sqrnoise",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"noise {output} iin {NOISE_SWEEP} 1",
-        "setplot noise1",
-        *lets,
-        f"wrdata {psd_file} {' '.join(vectors)}",
-        *raw,
-        f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}",
-        *prints,
-        "op",
-        *[f'echo "{node}_v = $&v({node})"' for node in nodes],
-        ".endc",
-        ".end",
-        "",
-    ]
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no deck {path}")
+    values = {(".param", "vdd"): env["SIGNOFF_VDD"]}
+    values.update({(".param", name.lower()): value for name, value in (parameters or {}).items()})
+    values.update({("set", name.lower()): value for name, value in (variables or {}).items()})
+    values = {key: spice_value(value) for key, value in values.items()}
+    found = dict.fromkeys(values, 0)
+
+    def set_parameter(match):
+        key = (".param", match.group(1).lower())
+        if key not in values:
+            return match.group(0)
+        found[key] += 1
+        return f"{match.group(1)}={values[key]}"
+
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise BenchError(f"{path} is empty")
+    filled = [lines[0]]
+    cells_at = None
+    control = False
+    for line in lines[1:]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        setting = SETTING.match(line) if control else None
+
+        # models and cells come from signoff, the deck's other includes by their full path
+        if keyword in (".lib", ".include"):
+            included = (path.parent / words[-1]).resolve()
+            if keyword == ".lib" or included.parent == CELLS.resolve():
+                cells_at = len(filled) if cells_at is None else cells_at
+                continue
+            if len(words) != 2 or not included.is_file():
+                raise BenchError(f"{path}: {line!r} names no file")
+            line = f".include {included}"
+        elif keyword == ".param":
+            line = line[:6] + PARAMETER.sub(set_parameter, line[6:])
+        elif keyword in (".control", ".endc"):
+            control = keyword == ".control"
+        elif setting and ("set", setting.group(2).lower()) in values:
+            key = ("set", setting.group(2).lower())
+            found[key] += 1
+            line = f"{setting.group(1)}{setting.group(2)}{setting.group(3)}{values[key]}"
+        filled.append(line)
+
+    if cells_at is None:
+        raise BenchError(f"{path} includes no cells to put signoff's netlist in place of")
+    filled[cells_at:cells_at] = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    twice = [name for (_, name), count in found.items() if count != 1]
+    if twice:
+        raise BenchError(f"{path} does not define exactly once: {', '.join(twice)}")
+    check_names(path, filled, Path(env["SIGNOFF_HEADER"]).read_text().splitlines())
+    return "\n".join(filled) + "\n"
 
 
-def device_noise(device):
-    """Control lines that put one device's noise in <name>_total and its white part in <name>_white."""
-    name = device.replace(".", "_")
-    vector = f"onoise_n.{device}.nsg13_hv_nmos"
-    white = " + ".join(f"{vector}_{generator}" for generator in WHITE_GENERATORS)
-    return name, [f"let {name}_total = {vector}", f"let {name}_white = {white}"]
-
-
-def devices_total(name, devices):
-    """Control line that sums the noise of several devices into <name>."""
-    return f"let {name} = " + " + ".join(f"onoise_n.{device}.nsg13_hv_nmos" for device in devices)
-
-
-def pixel_lines(vdd, gate="floating"):
-    """FD model (or a held gate), pixel_sf and column_load on the column line."""
-    if gate == "floating":
-        gate_lines = ["Xfd fd rst tx vdd fd_model_dc", "Vrst rst 0 0", "Vtx tx 0 0"]
-    elif gate == "driven":
-        gate_lines = [f"Vfd fd_src 0 {vdd - 0.5}", "Rfd fd_src fd 10 noisy=0"]
-    else:
-        raise BenchError(f"unknown gate {gate!r}")
-    return [
-        *gate_lines,
-        "Iin 0 fd dc 0 ac 1",
-        f"Vsel sel_src 0 {vdd}",
-        "Rsel sel_src sel 1k",
-        "Xpix fd sel col vdd 0 pixel_sf",
-        "Xload col ib_col 0 column_load",
-        "Cw_col col 0 0.5p $ estimated wire, column line",
-        "",
-    ]
+def check_names(path, lines, header):
+    """Fail on a parameter or control variable that the deck and the header leave undefined."""
+    parameters = {name.lower() for line in [*header, *lines] if line.lower().startswith((".param", ".subckt"))
+                  for name, _ in PARAMETER.findall(line)}
+    variables = {match.group(2).lower() for line in lines if (match := SETTING.match(line))}
+    control = False
+    for line in lines:
+        keyword = line.split()[0].lower() if line.split() else ""
+        if keyword in (".control", ".endc"):
+            control = keyword == ".control"
+            continue
+        if keyword.startswith("*"):
+            continue
+        if control:
+            unknown = {name.lower() for name in VARIABLE.findall(line)} - variables
+        else:
+            expressions = EXPRESSION.findall(line)
+            if keyword in (".if", ".elseif"):
+                expressions.append(line)
+            known = parameters
+            function = FUNCTION.match(line)
+            if function:
+                known = parameters | {name.strip().lower() for name in function.group(1).split(",")}
+            unknown = {name.lower() for text in expressions for name in NAME.findall(text)} - known
+        if unknown:
+            raise BenchError(f"{path} uses {', '.join(sorted(unknown))}, which it does not define: {line.strip()!r}")
 
 
 # Pixel mode
 
 def pixel_deck(env, gate, psd_file):
     """Pixel on the column, loaded by the preamp's 1 pF input and the column wire."""
-    sf_name, sf_lines = device_noise("xpix.xm_sf")
-    vectors = ["onoise_spectrum", f"{sf_name}_total", f"{sf_name}_white", "load_total", "sel_total"]
-    lines = [
-        *header(env, f"Kersamp pixel noise, {gate} gate"),
-        *pixel_lines(env["SIGNOFF_VDD"], gate),
-        "Ibias vdd ib_col 2u",
-        "Rbias_par vdd ib_col 1g",
-        "Cin col vref 1p",
-        "",
-        *noise_control(
-            "v(col)", psd_file,
-            [*sf_lines, devices_total("load_total", LOAD_DEVICES), devices_total("sel_total", ("xpix.xm_sel",))],
-            vectors,
-            ["let sf_gain = mag(v(col) / v(fd))",
-             f"let fd_cap = 1 / (2 * pi * {GAIN_FREQUENCY:g} * mag(v(fd)))",
-             'echo "sf_gain = $&sf_gain"',
-             'echo "fd_cap = $&fd_cap"'],
-            ("fd", "col"),
-        ),
-    ]
-    return "\n".join(lines), dict(zip(("total", "sf_total", "sf_white", "load", "select"), vectors))
+    if gate not in GATES:
+        raise BenchError(f"unknown gate {gate!r}")
+    text = fill_deck(PIXEL_DECK, env, {"floating": int(gate == "floating")}, {"psd_file": psd_file})
+    return text, PIXEL_VECTORS
 
 
 def noise_figures(freq, gate_psd, m_values=M_VALUES):
@@ -316,34 +334,22 @@ def column_gain(m):
     return 2.0 * m / (c2_code(m) + 1)
 
 
-# phases whose int_core switches are transmission gates; the others drive lone NMOS switches
-COMPLEMENTED = ("phi_1d",)
+def phase_parameters(closed, code):
+    """Deck parameters that close the given int_core phases and set the C2 code."""
+    unknown = set(closed) - set(PHASES)
+    if unknown:
+        raise BenchError(f"unknown phase {', '.join(sorted(unknown))}")
+    if not 0 <= code <= 15:
+        raise BenchError(f"C2 code {code} is outside 0 to 15")
+    return {"code": code, **{f"{phase}_on": int(phase in closed) for phase in PHASES}}
 
 
-def phase_lines(vdd, closed, code):
-    """Bench sources for every int_core phase and C2 code bit, through 1 kohm."""
-    lines = []
-    for phase in ("phi_r", "phi_1", "phi_1d", "phi_2", "phi_2d"):
-        level = vdd if phase in closed else 0
-        lines += [f"V{phase} {phase}_src 0 {level}", f"R{phase} {phase}_src {phase} 1k"]
-        if phase in COMPLEMENTED:
-            lines += [f"V{phase}_b {phase}_b_src 0 {vdd - level}", f"R{phase}_b {phase}_b_src {phase}_b 1k"]
-    for bit in range(4):
-        level = vdd if code >> bit & 1 else 0
-        lines += [f"Vc2_{bit} c2_{bit}_src 0 {level}", f"Rc2_{bit} c2_{bit}_src c2_{bit} 1k",
-                  f"Vc2_{bit}_b c2_{bit}_b_src 0 {vdd - level}", f"Rc2_{bit}_b c2_{bit}_b_src c2_{bit}_b 1k"]
-    return lines
-
-
-INT_CORE = ("Xint pre out vref phi_r phi_1 phi_1d phi_1d_b phi_2 phi_2d "
-            "c2_0 c2_0_b c2_1 c2_1_b c2_2 c2_2_b c2_3 c2_3_b ib_int vdd 0 int_core")
-
-# Operating-point paths across Cf and C2 for the open-loop phases. Bench elements reach nodes
-# inside the cells by their flattened names (xpre.inn, xint.vg). An inductor is a short at DC,
-# noiseless, and 6e16 ohm at 1 Hz. 1e15 ohm resistors left the operating point wrong
-# (preamp output at the rail, FD at 0.2 V) because their currents are below gmin and abstol.
-CF_PATH = "Lcf_path pre xpre.inn 1e16"
-C2_PATH = "Lc2_path out xint.vg 1e16"
+def channel_variables(env, psd_file, raw_file):
+    left, right = c1_plates(env["SIGNOFF_NETLIST"])
+    variables = {"c1_left": left, "c1_right": right, "psd_file": psd_file, "write_raw": int(raw_file is not None)}
+    if raw_file is not None:
+        variables["raw_file"] = raw_file
+    return variables
 
 
 def c1_plates(netlist):
@@ -365,69 +371,17 @@ def c1_voltage(plates):
 
 
 def sampling_deck(env, psd_file, raw_file=None):
-    """Pixel, preamp with the clamp open and C1 sampling pre; output is the voltage across C1."""
-    vdd = env["SIGNOFF_VDD"]
-    plates = c1_plates(env["SIGNOFF_NETLIST"])
-    lines = [
-        *header(env, "Kersamp channel noise, sampling phase"),
-        *pixel_lines(vdd),
-        "Ibias vdd ibias 5u",
-        "Rbias_par vdd ibias 1g",
-        "Xbias ibias ib_col ib_pre ib_int vdd 0 bias_gen",
-        "",
-        "Vclamp clamp_src 0 0",
-        "Rclamp clamp_src clamp 1k",
-        f"Vclamp_b clamp_b_src 0 {vdd}",
-        "Rclamp_b clamp_b_src clamp_b 1k",
-        "Xpre col pre vref clamp clamp_b ib_pre vdd 0 preamp",
-        CF_PATH,
-        "Cw_pre pre 0 30f $ estimated wire, preamp to int_core",
-        "",
-        *phase_lines(vdd, ("phi_1", "phi_1d"), c2_code(64)),
-        INT_CORE,
-        C2_PATH,
-        "Cw_out out 0 30f $ estimated wire, int_core to hold",
-        "",
-        *noise_control(
-            c1_voltage(plates), psd_file, [], ["onoise_spectrum"],
-            [f"let channel_gain = mag((v({plates[0]}) - v({plates[1]})) / v(fd))",
-             'echo "channel_gain = $&channel_gain"',
-             "let sf_gain = mag(v(col) / v(fd))",
-             'echo "sf_gain = $&sf_gain"'],
-            ("fd", "col", "pre", "out", "vref"),
-            raw_file,
-        ),
-    ]
-    return "\n".join(lines), {"total": "onoise_spectrum"}
+    """Pixel, preamp with the clamp open and C1 sampling pre, at the C2 code of M = 64; output across C1."""
+    text = fill_deck(SAMPLING_DECK, env, phase_parameters(("phi_1", "phi_1d"), c2_code(64)),
+                     channel_variables(env, psd_file, raw_file))
+    return text, CHANNEL_VECTORS
 
 
 def transfer_deck(env, m, psd_file, raw_file=None):
-    """int_core in the transfer phase at the C2 code of M; output is the voltage across C1.
-
-    C1 carries away C1 times its end-of-transfer voltage each cycle, so that voltage is the
-    error of every transfer in volts across C1: integrator OTA noise and the transfer switches.
-    """
-    vdd = env["SIGNOFF_VDD"]
-    plates = c1_plates(env["SIGNOFF_NETLIST"])
-    lines = [
-        *header(env, f"Kersamp channel noise, transfer phase, M = {m}"),
-        "Ibias vdd ibias 5u",
-        "Rbias_par vdd ibias 1g",
-        "Xbias ibias ib_col ib_pre ib_int vdd 0 bias_gen",
-        "Vcol_diode ib_col 0 0",
-        "Vpre_diode ib_pre 0 0",
-        "Vpre pre_src 0 1.2",
-        "Rpre pre_src pre 1k",
-        "Iin 0 pre dc 0 ac 1",
-        "",
-        *phase_lines(vdd, ("phi_2", "phi_2d"), c2_code(m)),
-        INT_CORE,
-        C2_PATH,
-        "Cw_out out 0 30f $ estimated wire, int_core to hold",
-        "",
-        *noise_control(c1_voltage(plates), psd_file, [], ["onoise_spectrum"], [], ("out", "vref"), raw_file),
-    ]
-    return "\n".join(lines), {"total": "onoise_spectrum"}
+    """int_core in the transfer phase at the C2 code of M; output across C1."""
+    text = fill_deck(TRANSFER_DECK, env, phase_parameters(("phi_2", "phi_2d"), c2_code(m)),
+                     channel_variables(env, psd_file, raw_file))
+    return text, CHANNEL_VECTORS
 
 
 def reset_hold_variance(m, temp_c, channel_gain):

@@ -50,7 +50,7 @@ def test_budget_marks_a_run_over_its_line_and_a_bench_without_one():
     stray = lines.split("* - stray")[1].split("* - ")[0]
     assert "no budget line" in stray
     model = lines.split("* - model\n")[1].split("* - ")[0]
-    assert "not built" in model
+    assert "no run" in model
 
 
 def test_two_run_folders_and_a_note(tmp_path):

@@ -44,13 +44,24 @@ def write_psd(path, columns):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.10e}" for x in row) for row in rows) + "\n")
 
 
+def deck_parameters(text):
+    return {name.lower(): value for line in text.splitlines() if line.startswith(".param")
+            for name, value in noise_bench.PARAMETER.findall(line)}
+
+
+def deck_variable(text, name):
+    found = re.findall(rf"^\s*set {name} = (\S+)$", text, re.M)
+    assert len(found) == 1
+    return found[0]
+
+
 def fake_ngspice(level, floating_gain, driven_factor):
     """Stands in for ngspice: white column noise, a given gain, the driven gate quieter by a factor."""
     def run(deck_text, name, workdir):
-        match = re.search(r"^wrdata (\S+) (.+)$", deck_text, re.M)
-        vectors = match.group(2).split()
-        psd = level * np.ones_like(FREQ) / (driven_factor if "driven" in name else 1.0)
-        write_psd(noise_bench.Path(match.group(1)), {vector: psd for vector in vectors})
+        vectors = re.search(r"^wrdata \$psd_file (.+)$", deck_text, re.M).group(1).split()
+        driven = deck_parameters(deck_text)["floating"] == "0"
+        psd = level * np.ones_like(FREQ) / (driven_factor if driven else 1.0)
+        write_psd(noise_bench.Path(deck_variable(deck_text, "psd_file")), {vector: psd for vector in vectors})
         return {"sf_gain": floating_gain, "fd_cap": 2.67e-15, "fd_v": 2.5, "col_v": 1.4}
     return run
 
@@ -146,15 +157,76 @@ def test_reset_hold_variance():
     assert noise_bench.reset_hold_variance(4, 26.85, 1.7) > expected
 
 
-def test_pixel_deck_text(tmp_path):
+def test_pixel_deck_filled_in(tmp_path):
     env = noise_bench.settings(environment(tmp_path))
     text, vectors = noise_bench.pixel_deck(env, "floating", tmp_path / "psd.txt")
-    assert text.splitlines()[0].startswith("Kersamp")
-    assert f".include {env['SIGNOFF_HEADER']}" in text
+    lines = text.splitlines()
+    assert lines[0].startswith("Kersamp")
+    assert lines[1:3] == [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    assert f".include {noise_bench.FD_MODEL}" in lines
+    assert not [line for line in lines if line.startswith(".lib") or line.startswith(".include ../cells")]
+    assert deck_parameters(text) == {"vdd": "3.0", "floating": "1"}
+    assert deck_variable(text, "psd_file") == str(tmp_path / "psd.txt")
     assert "noise v(col) iin" in text and "klu" not in text.lower()
     assert vectors["total"] == "onoise_spectrum"
+
+    driven, _ = noise_bench.pixel_deck(env, "driven", tmp_path / "psd.txt")
+    assert deck_parameters(driven)["floating"] == "0"
     with pytest.raises(noise_bench.BenchError):
         noise_bench.pixel_deck(env, "open", tmp_path / "psd.txt")
+
+
+def write_deck(tmp_path, text):
+    """A deck in tmp_path/benches whose ../cells includes stand for the project's cells."""
+    (tmp_path / "benches").mkdir(exist_ok=True)
+    (tmp_path / "cells").mkdir(exist_ok=True)
+    (tmp_path / "cells" / "divider.spice").write_text(".subckt divider a b\nR1 a b 1k\nR2 b 0 1k\n.ends\n")
+    deck = tmp_path / "benches" / "deck.sp"
+    deck.write_text(text)
+    return deck
+
+
+SMALL_DECK = """Divider at vdd or at a tenth of it
+.lib cornerRES.lib res_typ
+.include ../cells/divider.spice
+.param vdd=3.3 closed=0
+Vsupply top 0 {closed ? vdd : vdd / 10}
+Xdiv top half divider
+.control
+set label = half
+op
+echo "$label = $&v(half)"
+.endc
+.end
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_filled_deck_runs_at_the_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise_bench, "CELLS", tmp_path / "cells")
+    deck = write_deck(tmp_path, SMALL_DECK)
+    env = {**environment(tmp_path), "SIGNOFF_VDD": 3.0, "SIGNOFF_NETLIST": str(tmp_path / "cells" / "divider.spice")}
+    text = noise_bench.fill_deck(deck, env, {"closed": 1}, {"label": "middle"})
+    assert noise_bench.run_ngspice(text, "filled", tmp_path) == {"middle": pytest.approx(1.5)}
+    text = noise_bench.fill_deck(deck, env)
+    assert noise_bench.run_ngspice(text, "default", tmp_path) == {"half": pytest.approx(0.15)}
+
+
+@pytest.mark.parametrize("change, parameters, variables", [
+    (("", ""), {"open": 1}, {}),
+    (("", ""), {}, {"psd_file": "psd.txt"}),
+    ((".param vdd=3.3 closed=0", ".param closed=0"), {}, {}),
+    (("{closed ? vdd : vdd / 10}", "{closed ? vdd : vdd / ten}"), {}, {}),
+    (("echo \"$label", "echo \"$name"), {}, {}),
+    (("set label = half", "set label = half\nset label = half"), {}, {"label": "x"}),
+    ((".include ../cells/divider.spice", ".include ../cells/divider.spice\n.include missing.spice"), {}, {}),
+    ((".lib cornerRES.lib res_typ\n.include ../cells/divider.spice\n", ""), {}, {}),
+])
+def test_a_deck_that_does_not_fit_fails(tmp_path, monkeypatch, change, parameters, variables):
+    monkeypatch.setattr(noise_bench, "CELLS", tmp_path / "cells")
+    deck = write_deck(tmp_path, SMALL_DECK.replace(*change))
+    with pytest.raises(noise_bench.BenchError):
+        noise_bench.fill_deck(deck, noise_bench.settings(environment(tmp_path)), parameters, variables)
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
@@ -172,12 +244,21 @@ def test_white_level_in_cms_units():
     assert noise_bench.noise_figures(FREQ, psd, (1,))[1] == pytest.approx(np.sqrt(2e-16 * np.pi / 2 * 6e6) * 1e6, rel=0.005)
 
 
-def test_transfer_deck_phases(tmp_path):
+@pytest.mark.parametrize("m, code, closed", [(4, 0, ("phi_2", "phi_2d")), (64, 7, ("phi_2", "phi_2d")),
+                                           (128, 15, ("phi_2", "phi_2d")), (None, 7, ("phi_1", "phi_1d"))])
+def test_channel_deck_phases(tmp_path, m, code, closed):
     env = noise_bench.settings(environment(tmp_path))
-    text, _ = noise_bench.transfer_deck(env, 64, tmp_path / "psd.txt")
-    for line in ("Vphi_2 phi_2_src 0 3.0", "Vphi_2d phi_2d_src 0 3.0", "Vphi_1 phi_1_src 0 0",
-                 "Vc2_2 c2_2_src 0 3.0", "Vc2_3 c2_3_src 0 0", noise_bench.C2_PATH):
-        assert line in text.splitlines()
+    if m is None:
+        text, _ = noise_bench.sampling_deck(env, tmp_path / "psd.txt")
+    else:
+        text, _ = noise_bench.transfer_deck(env, m, tmp_path / "psd.txt")
+    parameters = deck_parameters(text)
+    assert parameters["vdd"] == "3.0" and parameters["code"] == str(code)
+    for phase in noise_bench.PHASES:
+        assert parameters[f"{phase}_on"] == ("1" if phase in closed else "0")
+    assert "Lc2_path out xint.vg 1e16" in text.splitlines()
+    with pytest.raises(noise_bench.BenchError):
+        noise_bench.phase_parameters(("phi_3",), 7)
 
 
 # Groups mode
@@ -208,11 +289,9 @@ def fake_channel(stray=None, raw=True, missing_share=0.0, switch=1.0):
         kind = "sampling" if name == "sampling" else "transfer"
         devices = channel_devices(kind, switch) + ([stray] if stray else [])
         total = sum(vectors[0][1] for vectors in devices) * (1 + missing_share)
-        psd_file = re.search(r"^wrdata (\S+) ", deck_text, re.M).group(1)
-        write_psd(noise_bench.Path(psd_file), {"onoise_spectrum": total})
-        write = re.search(r"^write (\S+)$", deck_text, re.M)
-        if write and raw:
-            write_raw(noise_bench.Path(write.group(1)),
+        write_psd(noise_bench.Path(deck_variable(deck_text, "psd_file")), {"onoise_spectrum": total})
+        if deck_variable(deck_text, "write_raw") == "1" and raw:
+            write_raw(noise_bench.Path(deck_variable(deck_text, "raw_file")),
                       [("onoise_spectrum", total), *(vector for vectors in devices for vector in vectors)])
         return {"channel_gain": GROUP_GAIN, "sf_gain": 0.85, "fd_v": 2.5, "col_v": 1.8,
                 "pre_v": 1.2, "out_v": 1.2, "vref_v": 1.2}
@@ -291,9 +370,9 @@ def test_channel_decks_write_a_rawfile_only_when_asked(tmp_path):
     env = noise_bench.settings(environment(tmp_path))
     plain, _ = noise_bench.sampling_deck(env, tmp_path / "psd.txt")
     raw, _ = noise_bench.sampling_deck(env, tmp_path / "psd.txt", tmp_path / "sampling.raw")
-    assert not re.search(r"^write ", plain, re.M)
-    assert f"write {tmp_path / 'sampling.raw'}" in raw.splitlines()
-    assert raw.replace(f"set filetype=binary\nwrite {tmp_path / 'sampling.raw'}\n", "") == plain
+    assert deck_variable(plain, "write_raw") == "0"
+    assert deck_variable(raw, "write_raw") == "1"
+    assert deck_variable(raw, "raw_file") == str(tmp_path / "sampling.raw")
 
 
 def test_reset_hold_terms_add_up():
@@ -310,7 +389,7 @@ def test_c1_plates_follow_the_netlist(tmp_path):
     assert noise_bench.c1_plates(netlist) == ("xint.xnet_c1l", "xint.xnet_c1r")
     env = noise_bench.settings({**environment(tmp_path), "SIGNOFF_NETLIST": str(netlist)})
     text, _ = noise_bench.transfer_deck(env, 64, tmp_path / "psd.txt")
-    assert "v(xint.xnet_c1l, xint.xnet_c1r)" in text
+    assert (deck_variable(text, "c1_left"), deck_variable(text, "c1_right")) == ("xint.xnet_c1l", "xint.xnet_c1r")
 
 
 @pytest.mark.parametrize("text", ["* cells\n", EXTRACTED_CORE.replace("xnet_c1l", "c1_left")])

@@ -83,13 +83,17 @@ Two commands do all the set-up on a fresh machine with the tools below:
   tests, then `signoff run signoff/int_core.toml` (DRC, LVS and the core's own row) and
   `signoff run signoff/kersamp.toml` (the channel), and prints the CPU time of every bench run.
   `make pending` prints the open items, as CI does after the check.
-- `make noise-table` writes the read noise by device group at every corner (`doc/noise_groups.rst`), and
-  `make crossings` runs each block's shortest bench and read_m16 at the crossings of the specification's
-  ranges (`doc/crossings.rst`). Neither is part of CI.
+- `make datasheet RUN="..."` writes the generated parts of `doc/datasheet.rst` from the last whole signoff
+  run: the table of characteristics (`doc/datasheet_table.rst`), the model's noise by group beside the
+  .noise estimate (`doc/noise_model.rst`) and the plots. It needs matplotlib.
+- `make noise-table` writes the .noise estimate by device group at every corner, on the schematic
+  (`doc/noise_groups.rst`), and `make crossings` runs each block's shortest bench and read_m16 at the
+  crossings of the specification's ranges (`doc/crossings.rst`). Neither is part of CI.
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with
 OpenROAD-flow-scripts (`$FLOW_HOME`), KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, the
-IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy, scipy and pytest, and the sign-off command
+IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy, scipy and pytest (and matplotlib for the
+datasheet's plots), and the sign-off command
 `signoff`. `signoff` is the project's sign-off: it runs the
 benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -104,9 +108,9 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 | `benches/` | ngspice decks; `benches/cosim/` holds the sequencer's bench wrapper for d_cosim |
 | `tb/` | the sequencer's self-checking testbench and reset test (Icarus) |
 | `flow/` | the sequencer through the kit's OpenROAD flow |
-| `kersamp/` | measurement scripts, the noise and stability benches, the finger merge of the extracted core, and the CMS transfer function |
+| `kersamp/` | the CMS noise model (`cms_model.py`) and its benches, measurement scripts, the noise and stability benches, the finger merge of the extracted core, the CMS transfer function, and the generators of the documents' tables and plots |
 | `signoff/` | the sign-off configurations of the channel and of int_core, the locked limits and the open items |
-| `doc/` | design review, design notes, CPU time of the benches |
+| `doc/` | datasheet, design review, design notes, CPU time of the benches, noise tables |
 
 ## Benches
 
@@ -115,13 +119,15 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 | read_m64, read_m16 | a warm-up read at M = 1, a dark read, then a 20-electron read through the sequencer; gain from the column step col_rst - col_sig, read at clock 13 of each integrated sample | read_typical, cms_gain_m64, read_m16, power, hold_flat |
 | read_m128 | a warm-up read, then one M = 128 packet read | read_time_m128 (stretch), fd_droop |
 | offset | a warm-up read, then a zero-signal read at M = 64 with 20 mismatch samples, referred to the gate by the nominal gain of 16 and the follower's gain from a transfer after the read | offset_m64 |
-| noise | .noise of the sampling and transfer phases through the CMS transfer function | read_noise_m64, read_noise_m128 (stretch) |
+| noise | .noise of the sampling and transfer phases (plain decks `benches/noise_*.sp`) through the CMS transfer function | read_noise_m64, read_noise_m128 (stretch) |
+| model | block simulations at the corner (`benches/model_sampling.sp`, `model_transfer.sp`, `model_settling.sp`: .op, .ac, .noise split into white and 1/f, a short sampling transient) feed the CMS model, which prints the read noise at M = 1 to 128, its terms by group and the CMS gain | noise_ratio_m4_m64, model_noise_m64 |
+| model_gain | the model's CMS gain at M = 64 against one 200-electron read at M = 64 with the phases from bench sources through 1 kohm and no dark read (`benches/model_gain.sp`) | model_gain |
 | swing | int_core alone at code 7, a staircase of 0.4 V packets down to the bottom and then up; the swing is read on the rising steps | swing |
 | stability | loop gain of each OTA in each feedback phase, every C2 code (Tian's method); the preamp's probe sits between its OTA and network, the integrator's inside the simulated int_core at the OTA's input gate | pm_preamp, pm_integrator |
 | startup | supply ramp from 0 V, sequencer in reset | startup |
 | phase_driver | the drivers of phi_1, phi_1d, phi_2 and phi_2d replaying two sample slots | phase_gap, phase_delayed_fall |
 | c2_steps | a few samples at codes 0, 1, 3, 7 and 15 through the channel's code inputs | c2_steps |
-| logic, flow | RTL bench with reference model and reset test; OpenROAD flow at slow and fast corners | logic_bench, logic_reset, flow_* |
+| logic, flow | RTL bench with reference model and reset test; OpenROAD flow at slow and fast corners, and a trace of every output of the routed netlist back to a flip-flop | logic_bench, logic_reset, flow_* |
 | int_core_step (int_core's own configuration) | the extracted core alone, phases from sources through 1 kohm, seven samples at code 0 and at code 15 | int_core_step |
 
 The design review's findings and their covers are in `doc/design_review.rst`, the failures met on the
