@@ -7,8 +7,15 @@ import tomllib
 from pathlib import Path
 
 GENERATOR = "python3 -m kersamp.datasheet_table"
-CONFIGURATIONS = ("signoff/kersamp.limits.toml", "signoff/kersamp.toml")
-MODEL_BENCHES = ("model",)
+CONFIGURATIONS = ("signoff/kersamp.limits.toml", "signoff/kersamp.toml", "signoff/int_core.limits.toml",
+                  "signoff/int_core.toml")
+# where a bench's figures come from; every other bench simulates the channel with int_core extracted
+SOURCES = {
+    "model": "model (block simulations, extracted core)",
+    "phase_driver": "schematic",
+    "logic": "RTL in Icarus",
+    "flow": "routed netlist",
+}
 
 
 class TableError(ValueError):
@@ -29,11 +36,16 @@ def limits(paths):
     return found
 
 
-def values(path):
-    path = Path(path)
+def values(*paths):
+    found = {}
+    for path in paths:
+        found_in(Path(path), found)
+    return found
+
+
+def found_in(path, found):
     if not path.is_file():
         raise TableError(f"no {path}")
-    found = {}
     with path.open() as handle:
         for line in csv.DictReader(handle):
             try:
@@ -41,7 +53,6 @@ def values(path):
                                                           line["netlist"]))
             except (KeyError, ValueError):
                 raise TableError(f"{path}: unreadable line {line}") from None
-    return found
 
 
 def limit_text(row):
@@ -54,11 +65,8 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def source(row, netlists):
-    if row["figure"].split(".")[0] in MODEL_BENCHES:
-        return "model"
-    kinds = sorted(set(netlists))
-    return ", ".join(kinds)
+def source(row):
+    return SOURCES.get(row["figure"].split(".")[0], "extracted core")
 
 
 def number(value):
@@ -87,7 +95,7 @@ def render(spec_rows, measured, run_name, pending):
         lines += [f"   * - {name}", f"     - {number(low)}",
                   f"     - {number(typical[0]) if len(typical) == 1 else ''}",
                   f"     - {number(high)}", f"     - {found[0][2]}", f"     - {limit_text(row)}",
-                  f"     - {source(row, [netlist for *_, netlist in found])}", f"     - {status}"]
+                  f"     - {source(row)}", f"     - {status}"]
     return "\n".join(lines) + "\n"
 
 
@@ -105,13 +113,14 @@ def pending_rows(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", default="build/signoff/kersamp", help="output folder of a signoff run")
+    parser.add_argument("--run", nargs="+", default=["build/signoff/kersamp", "build/signoff/int_core"],
+                        help="output folders of the signoff runs")
     parser.add_argument("--name", required=True, help="the run, as the table names it")
     parser.add_argument("--out", help="reStructuredText file to write; printed when absent")
     args = parser.parse_args(argv)
     try:
-        text = render(limits(CONFIGURATIONS), values(Path(args.run) / "spec" / "values.csv"), args.name,
-                      pending_rows("signoff/pending"))
+        measured = values(*(Path(folder) / "spec" / "values.csv" for folder in args.run))
+        text = render(limits(CONFIGURATIONS), measured, args.name, pending_rows("signoff/pending"))
     except (TableError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1
