@@ -77,7 +77,7 @@ Cload out 0 1p $ the hold's two capacitor units stand for the hold cell, whose s
 * C1 has no DC path in the operating point; the model bench renames its plates for the extracted core
 .ic v(xint.xnet.c1l)=1.2 v(xint.xnet.c1r)=1.2
 
-.options reltol=1e-4
+.options reltol=1e-4 method=gear
 .tran 1n {tstop}
 
 .control

@@ -381,9 +381,12 @@ single pole of 37 ns, so the paper's single-pole settling gave only 0.2%. The mo
 block transient (model_settling: the pixel, the preamp and int_core over six slots, the FD stepped by 12 mV)
 and the model takes the share of the step that C1 misses from it (0.49% at tt). Against the final
 transistor reads of model_gain (tt 15.918, ss_cold 15.888, ss_hot 15.839, ff_hot 15.849, extracted core,
-before the CI run) the model gives 15.927, 15.940, 15.859 and 15.938, that is +0.06%, +0.33%, +0.13% and
+CI run of 818972c) the model gives 15.927, 15.940, 15.859 and 15.938, that is +0.06%, +0.33%, +0.13% and
 +0.56%. The rest at ff_hot is the dark output, which the read does not subtract (0.61% of the step there),
-and a 0.5% loss of the preamp's settled gain at that corner that the model does not explain.
+and a 0.5% loss of the preamp's settled gain at that corner that the model does not explain. The settling
+share is a small difference of two transient levels and follows the solver: run by hand on the schematic
+core at tt it was 0.32% with gear at reltol 1e-4, 0.24% at reltol 2.5e-5 with a 0.25 ns step, and -0.29%
+with trapezoidal integration, so the deck sets gear itself.
 
 The transistor read of model_gain has no XSPICE device, so ngspice leaves trtol at its default of 7 there,
 while every read deck runs at the 1 that XSPICE forces. At 7 the ss_cold gain moved by 0.8% with the edge

@@ -119,6 +119,8 @@ def draw(spec, out, run_name):
     figure, axes = pyplot.subplots(figsize=SIZE)
     axes.plot(levels, gains / np.median(gains) * 100 - 100, marker=".", linewidth=0.8)
     axes.axhspan(-1, 1, color="grey", alpha=0.2)
+    # the bottom steps fall far below -5%; the band of interest is the 1% one
+    axes.set_ylim(-5, 3)
     axes.set(xlabel="integrator output (V)", ylabel="step gain against the median (%)",
              title=f"Integrator transfer at {SWING_CORNER} ({caption})")
     figure.tight_layout()

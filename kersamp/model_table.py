@@ -56,7 +56,7 @@ def load(spec, corner):
 def grid(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "   " + "  ".join("=" * width for width in widths)
-    line = lambda cells: "   " + "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths))
+    line = lambda cells: ("   " + "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths))).rstrip()
     return [rule, line(header), rule, *[line(row) for row in rows], rule]
 
 

@@ -1,0 +1,200 @@
+Kersamp column readout channel
+==============================
+
+Kersamp reads one column of a low-light CMOS image sensor in IHP SG13G2 by correlated multiple sampling
+(CMS). The pixel's source follower drives the column line, a clamped preamplifier takes the column step
+with a gain of two, and a switched-capacitor integrator adds M samples of the reset level and then M samples
+of the signal level, each held on its own 1 pF capacitor for the column ADC. The CMS gain from the column
+line is 2 M C1 / C2, that is 2M up to M = 8 and 16 from M = 8 to 128. White noise falls as 1/sqrt(M), and
+the follower's 1/f noise is filtered by the CMS transfer function. A SystemVerilog sequencer at 1.2 V runs
+the read, and level-shifting phase drivers switch the 3.3 V circuit.
+
+Every MOS device is sg13_hv and every capacitor is cap_cmim. The integrator core (int_core: the integrator
+OTA, C1 and its switches, the C2 bank) is drawn, and every figure below that involves it simulates its
+extraction. The other
+blocks are simulated from their schematics with estimated wire loads. The kit has no pinned photodiode, so the
+photodiode, transfer gate and floating diffusion (FD) are a bench model at 60 uV per electron.
+
+Block diagram
+-------------
+
+::
+
+             sel        vref          ibias (5 uA)                          hold_rst hold_sig
+              |           |              |                                       |      |
+  FD model -> pixel_sf --col--+-- preamp --pre-- int_core ------------out-------- hold ------ vh_rst, vh_sig -> ADC
+  (bench)                     |   Cin = 2 Cf    C1, switches, C2 bank (1 to 16 C1)
+                         column_load            integrator OTA, cascode bias
+                              |
+                           bias_gen  <- ibias: column sink, preamp and integrator tails
+
+  cms_sequencer (1.2 V) --> phase_driver x4, phase_driver_n x4, code_driver x4 -- 3.3 V phases --> every switch
+
+Pins
+----
+
+The channel is the subcircuit ``kersamp`` in ``cells/kersamp.spice``. The sequencer ``cms_sequencer`` in
+``rtl/cms_sequencer.sv`` drives its logic inputs, one per output of the same name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - fd
+     - in
+     - reset level vdd - 0.5 V
+     - floating diffusion, the follower's gate (bench model in the testbenches)
+   * - sel
+     - in
+     - 0 or vdd
+     - row select of the pixel
+   * - vref
+     - in
+     - 1.2 V
+     - reference of the preamplifier and the integrator, from the bench through 100 ohm
+   * - ibias
+     - in
+     - 5 uA into the pin
+     - bias current; the column sink takes 8 uA, the amplifiers 22.5 and 32.5 uA
+   * - vh_rst, vh_sig
+     - out
+     - the integrator's output range
+     - integrator output held after the reset frame and after the signal frame; the ADC takes vh_sig - vh_rst
+   * - clamp_l, phi_r_l, phi_1_l, phi_1d_l, phi_2_l, phi_2d_l
+     - in
+     - vddl logic
+     - clamp of the preamplifier, integrator reset, C1 sampling and transfer phases
+   * - hold_rst_l, hold_sig_l
+     - in
+     - vddl logic
+     - strobes of the two hold capacitors
+   * - c2_0_l to c2_3_l
+     - in
+     - vddl logic
+     - C2 code, C2 = (1 + code) C1
+   * - vdd, vddl, vss
+     - supply
+     - 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V
+     - analog supply, logic supply of the phase drivers, ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - vddl
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - -20 C
+     - wcs
+   * - ss_hot
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - ff_hot
+     - ff
+     - 3.6 V
+     - 1.08 V
+     - 85 C
+     - bcs
+
+The sequencer runs at 64 MHz. The hold outputs are meant to drive the ADC's sampling switch and no other load.
+
+Electrical characteristics
+--------------------------
+
+The table gives every row of the specification and of the project's own rows, with the lowest, typical
+(tt) and highest figure over the corners that the row runs at. Read noise is referred to the follower gate.
+Figures marked "model" come from the CMS noise model fed by block simulations at the same corner (model
+bench), the others from transistor-level ngspice runs with the extracted int_core, and noise figures from
+.noise are estimates. A row marked "open" stands in ``signoff/pending`` with its reason.
+
+.. include:: datasheet_table.rst
+
+The figures come from the clean-clone CI run of commit 818972c. The model's noise by device group, beside
+the .noise estimate, is in ``doc/noise_model.rst``, and the failures met on the way are in the design notes.
+
+Timing of one read
+------------------
+
+A rising edge on start runs one read of 352 + 64 M clocks (69.5 us at M = 64, 133.5 us at M = 128):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - Clocks
+     - What happens
+   * - pixel reset
+     - 64
+     - row_rst high, clamp closed, phi_r closed
+   * - reset settling
+     - 64
+     - the column settles to the reset level
+   * - reset frame
+     - 32 (M + 1)
+     - sample 0 with the integrator in reset (dumped), then M sample slots; the clamp opens after sample 0
+   * - reset hold
+     - 16
+     - hold_rst samples the integrator output
+   * - transfer
+     - 64
+     - row_tx high, the packet moves onto the FD
+   * - signal settling
+     - 64
+     - the column settles to the signal level
+   * - signal frame
+     - 32 (M + 1)
+     - as the reset frame
+   * - signal hold
+     - 16
+     - hold_sig samples the integrator output, then done
+
+In each 32-clock sample slot phi_1 is high for clocks 1 to 13 and phi_1d for 1 to 14 (C1 samples the
+preamplifier output), then phi_2 for 17 to 29 and phi_2d for 17 to 30 (C1 is emptied into C2). The vg-side
+switch of C1 always opens first. After the phase drivers, 29.8 ns or more separate the fall of one phase
+from the rise of the next (phase_gap, limit 15 ns).
+
+Curves
+------
+
+The plots are drawn by ``python3 -m kersamp.datasheet_plots`` (``make datasheet``) from the run folders of the
+clean-clone CI run of commit 818972c.
+
+.. image:: noise_vs_m.png
+
+Read noise against M at every corner: the model (lines) and the channel's .noise estimate at M = 4, 64
+and 128 (crosses). The dashed line is the 90 uV limit at M = 64.
+
+.. image:: gain_vs_m.png
+
+CMS gain from the column line: the model at every M, the transistor reads at M = 16 and 64 (crosses).
+
+.. image:: swing_ss_cold.png
+
+The integrator's transfer at ss_cold: the gain of each 0.4 V step of a rising staircase against the median,
+over the output range. The grey band is the 1% that sets the swing.
+
+.. image:: int_core_layout.png
+
+The int_core layout, 209 by 185 um: the C1 and C2 units in a common-centroid block inside a ring of dummies,
+and the OTA beside it.

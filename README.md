@@ -28,7 +28,7 @@ channel figure below simulates its extraction (capacitance only, with the finger
 `make extracted`). The other blocks are simulated from their schematics. Simulations are ngspice 45 with the
 kit's models. The noise figures are .noise estimates passed through the CMS transfer function and referred to
 the follower gate. Each figure names the bench that made it, and "all corners" means tt, ss_cold, ss_hot and
-ff_hot. The figures come from one clean-clone run of `make check` on an 8-core machine (commit dc72f9a, 57
+ff_hot. The figures come from one clean-clone run of `make check` on an 8-core machine (commit 818972c, 62
 minutes). `make check` renews the whole table in `build/signoff/kersamp/spec/table.md` and
 `build/signoff/int_core/spec/table.md`.
 
@@ -39,7 +39,7 @@ minutes). `make check` renews the whole table in `build/signoff/kersamp/spec/tab
 | CMS gain at M = 16, every corner | 15.68 to 16.32 | 15.83 to 15.88 | read_m16 at all corners, extracted core |
 | Packet read at M = 64, tt | 20 electrons | 20.00 electrons | read_m64 at tt, extracted core |
 | Read noise at M = 64, worst corner | at most 90 uVrms | 82.4 (ss_hot); 68.4 at ss_cold | noise at all corners, extracted core, .noise estimate |
-| Read noise at M = 4 over M = 64 | at least 2.0 | 1.84 to 1.96 (not met) | noise at all corners, extracted core, .noise estimate; the model's row is not built |
+| Read noise at M = 4 over M = 64 | at least 2.0 | 1.921 (ss_cold) to 2.067 (ff_hot), 1.989 at tt: not met at three corners, out of reach after three recorded attempts | model at all corners, extracted core; the .noise estimate gives 1.839 to 1.959 |
 | Read noise at M = 128 (stretch) | at most 70 uVrms | 65.3 to 78.6 | noise at all corners, extracted core, .noise estimate |
 | Integrator swing at ss_cold | at least 1.0 V | 2.09 V | swing at ss_cold, extracted core |
 | Phase margin, preamp | at least 60 deg | 82.9 deg | stability at all corners, schematic preamp |
@@ -47,7 +47,8 @@ minutes). `make check` renews the whole table in `build/signoff/kersamp/spec/tab
 | Start-up to 1% | at most 20 us | 1.09 us | startup at all corners, extracted core |
 | Residual offset at M = 64, mean and 3 sigma | within 0.5 mV | -0.0099 mV mean, 3 sigma bounds -0.0142 and -0.0055 mV | offset, 20 mismatch samples at tt, extracted core |
 | Channel power at tt, 3.3 V | at most 0.6 mW | 0.285 mW | read_m64 at tt, extracted core |
-| Model against transistors | within 1% | not built | |
+| Model against transistors, CMS gain at M = 64 | within 1% | +0.06% to +0.56% | model_gain at all corners, extracted core |
+| Read noise at M = 64 from the model (own row) | at most 90 uVrms | 69.1 to 83.4 uVrms | model at all corners, extracted core |
 | Full M = 128 read (stretch) | at most 140 us | 131.5 us | read_m128 at tt, extracted core |
 | Hold flatness across phi_R (own row) | at most 160 uV | 0.72 uV or less | read_m64 at all corners, extracted core |
 | FD movement in an M = 128 read (own row) | at most 0.01% | 1.34% (not met, numerical); 0.19% to 0.85% in the M = 16 and M = 64 reads | read_m128 at tt, extracted core |
@@ -59,10 +60,16 @@ minutes). `make check` renews the whole table in `build/signoff/kersamp/spec/tab
 | Sequencer bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | logic, Icarus |
 | Sequencer setup and hold slack, 5% derate | at least 0 | 11.18 ns and 0.186 ns | flow, OpenROAD at slow and fast corners |
 | Routed sequencer violations | 0 | 0 | flow |
+| Sequencer outputs not straight from a flip-flop (own row) | 0 | 2 (clamp and phi_r, through an inverter; not met) | flow, routed netlist |
 
 The planted faults are all caught in that run: the integrator OTA without its output capacitor, drawn and
-in the schematic (pm_integrator), the hold strobe held for a whole slot in the sequencer (logic_bench), and
+in the schematic (pm_integrator), the follower drawn a tenth as wide, which lifts the model's M = 64 noise
+to 166 to 195 uV over the corners (model_noise_m64), the hold strobe held for a whole slot in the sequencer (logic_bench), and
 a C2 unit of the 8-unit group wired to the 4-unit group's plates in the layout (LVS of int_core).
+
+The datasheet (`doc/datasheet.rst`) gives every row with its lowest, typical and highest figure over the
+corners from the same run, and `doc/noise_model.rst` the model's noise by device group beside the .noise
+estimate.
 
 At the five crossings of `make crossings` (sf at 3.6 V with vddl 1.08 V and -20 C, fs and ff at 3.0 V and
 85 C, tt with the passives at wcs and bcs) the phase gaps, both phase margins, start-up, swing, the M = 16
