@@ -399,7 +399,8 @@ noise bench (extracted int_core, a .noise estimate) gives 1.896 at tt, 1.839 at 
 load, bias generator, preamp input pair, preamp mirror, integrator OTA) are another 9%. Each attempt below
 lowered one of those by a larger gate area at the same W/L and the same current. The group figures come from
 the noise_groups bench with every block from its schematic (as the noise table is made), and run about 0.01
-above the noise bench in ratio.
+above the noise bench in ratio. The attempts were judged on the .noise estimate and were not run through the
+model, which reads the ratio 0.08 to 0.11 above the noise bench at the same corner.
 
 The attempts taught us one thing the architecture's noise budget does not say. The ratio rises only if the
 white part of the M = 4 variance stays as it is. A larger gate on a mirror's diode node lowers that node's
@@ -424,7 +425,7 @@ values) and half is white noise at M = 4, which rose by 3.3% at tt with the lowe
 22.4/1.4 um (twice the area) gave about half the rise (1.896 to 1.909 at tt, noise bench) at 80.0 degrees.
 The 32/2 um mirror raises the ratio at every corner and eases no other row we ran, but half of its rise is
 white noise and it costs 8 degrees of phase margin, so it is not adopted either; the read benches were not
-run with it.
+run with it. The 22.4/1.4 um mirror is not adopted for the same reason.
 
 Attempt 3, preamp input pair. With the mirror of attempt 2 in place, the largest 1/f source other than the follower is the input
 pair (156 uV2 at M = 64, tt). M1 and M2 went from 32/2 um to 44.8/2.8 um on top of the 32/2 um mirror. The
