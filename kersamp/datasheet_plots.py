@@ -76,6 +76,28 @@ def swing_data(spec):
     return levels[order], gains[order]
 
 
+def against_m(model, name, points, points_label, path, title, ylabel, limit=None, log_y=False):
+    """The model at every M as lines, a simulation's figures at some M as crosses, one colour a corner."""
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        line, = axes.plot(M_VALUES, [model[corner][name.format(m)] for m in M_VALUES], marker=".",
+                          label=f"{corner}, model")
+        axes.plot(list(points[corner]), list(points[corner].values()), "x", color=line.get_color(),
+                  label=f"{corner}, {points_label}")
+    if limit is not None:
+        axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+    if log_y:
+        axes.set_yscale("log")
+    axes.set(xscale="log", xlabel="M", ylabel=ylabel, title=title)
+    axes.set_xticks(M_VALUES, [str(m) for m in M_VALUES])
+    axes.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    pyplot.close(figure)
+
+
 def draw(spec, out, run_name):
     import matplotlib
     matplotlib.use("Agg")
@@ -86,34 +108,13 @@ def draw(spec, out, run_name):
     caption = f"{run_name}, extracted int_core"
 
     model, noise = noise_data(spec)
-    figure, axes = pyplot.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        line, = axes.plot(M_VALUES, [model[corner][f"read_noise_m{m}_uv"] for m in M_VALUES], marker=".",
-                          label=f"{corner}, model")
-        axes.plot(NOISE_M, [noise[corner][f"read_noise_m{m}_uv"] for m in NOISE_M], "x", color=line.get_color(),
-                  label=f"{corner}, .noise estimate")
-    axes.axhline(90, color="grey", linestyle="--", linewidth=0.8)
-    axes.set(xscale="log", yscale="log", xlabel="M", ylabel="read noise at the follower gate (uVrms)",
-             title=f"Read noise against M ({caption})")
-    axes.set_xticks(M_VALUES, [str(m) for m in M_VALUES])
-    axes.legend(fontsize=6, ncol=2)
-    figure.tight_layout()
-    figure.savefig(out / "noise_vs_m.png", dpi=DPI)
-    pyplot.close(figure)
+    against_m(model, "read_noise_m{}_uv", {c: {m: noise[c][f"read_noise_m{m}_uv"] for m in NOISE_M} for c in CORNERS},
+              ".noise estimate", out / "noise_vs_m.png", f"Read noise against M ({caption})",
+              "read noise at the follower gate (uVrms)", limit=90, log_y=True)
 
     model, transistors = gain_data(spec)
-    figure, axes = pyplot.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        line, = axes.plot(M_VALUES, [model[corner][f"cms_gain_m{m}"] for m in M_VALUES], marker=".",
-                          label=f"{corner}, model")
-        axes.plot(list(transistors[corner]), list(transistors[corner].values()), "x", color=line.get_color(),
-                  label=f"{corner}, transistors")
-    axes.set(xscale="log", xlabel="M", ylabel="CMS gain from the column", title=f"CMS gain against M ({caption})")
-    axes.set_xticks(M_VALUES, [str(m) for m in M_VALUES])
-    axes.legend(fontsize=6, ncol=2)
-    figure.tight_layout()
-    figure.savefig(out / "gain_vs_m.png", dpi=DPI)
-    pyplot.close(figure)
+    against_m(model, "cms_gain_m{}", transistors, "transistors", out / "gain_vs_m.png",
+              f"CMS gain against M ({caption})", "CMS gain from the column")
 
     levels, gains = swing_data(spec)
     figure, axes = pyplot.subplots(figsize=SIZE)

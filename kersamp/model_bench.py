@@ -291,11 +291,11 @@ def parameters(env):
     # follower and column source at the follower gate, FD driven
     freq, driven = spectra(workdir / "sampling_driven.raw")
     flicker, white = group_psd(driven, ("xpix.xm_sf",))
-    kf_sf, figures["slope_sf"] = flicker_coefficient(freq, flicker / a_sf**2, "follower")
+    kf_sf, _ = flicker_coefficient(freq, flicker / a_sf**2, "follower")
     xi_sf = white_level(freq, white / a_sf**2) * gm_sf / (4 * kt)
     to_own_gate = (gm_sf / gm_cs) ** 2 / a_sf**2
     flicker, white = group_psd(driven, COLUMN_SOURCE)
-    kf_cs, figures["slope_cs"] = flicker_coefficient(freq, flicker * to_own_gate, "column source")
+    kf_cs, _ = flicker_coefficient(freq, flicker * to_own_gate, "column source")
     xi_cs = white_level(freq, white * to_own_gate) * gm_cs / (4 * kt)
 
     # G_nSF seen by .noise, floating against driven FD
@@ -309,14 +309,14 @@ def parameters(env):
     # preamp OTA at its summing node
     freq, summing = spectra(workdir / "sampling_summing.raw")
     flicker, white = group_psd(summing, PREAMP_OTA)
-    kf_pre, figures["slope_pre"] = flicker_coefficient(freq, flicker, "preamp OTA")
+    kf_pre, _ = flicker_coefficient(freq, flicker, "preamp OTA")
     gm_pre = need("gm_pre", sampling, "model_sampling")
     xi_pre = white_level(freq, white) * gm_pre / (4 * kt)
 
     # integrator OTA at vg in the transfer phase
     freq, summing = spectra(workdir / "transfer_summing.raw")
     flicker, white = group_psd(summing, INTEGRATOR)
-    kf_int, figures["slope_int"] = flicker_coefficient(freq, flicker, "integrator OTA")
+    kf_int, _ = flicker_coefficient(freq, flicker, "integrator OTA")
     gm_int = need("gm_int", transfer, "model_transfer")
     xi_int = white_level(freq, white) * gm_int / (4 * kt)
 
@@ -361,7 +361,6 @@ def parameters(env):
     if abs(figures["g_nsf_model"] / figures["g_nsf_noise"] - 1) > GNSF_TOLERANCE:
         raise BenchError(f"G_nSF is {figures['g_nsf_model']:.3f} by its equation and "
                          f"{figures['g_nsf_noise']:.3f} by .noise")
-    figures["a_pre_closed"] = need("a_pre_closed", sampling, "model_sampling")
     return channel, figures
 
 
