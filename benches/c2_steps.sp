@@ -3,7 +3,7 @@
 .include fd_model.spice
 .include slot_phases.spice
 
-.param vref_level=1.2 tslot=500n tclk={tslot/32} segment={14*tslot} edge=0.5n
+.param vref_level=1.2 tslot=500n tclk={tslot/32} segment={6*tslot} edge=0.5n
 
 * supplies, reference and bias
 Vdd vdd_src 0 {vdd}
@@ -22,13 +22,16 @@ Rbias_out vdd ibias 1g
 Vsel sel_src 0 PWL(0 0 5n {vdd})
 Rsel sel_src sel 1k
 
-* one segment a code: phi_r and clamp high for four slots, FD reset in the first two, packet after three samples
-Vphr phr_src 0 PULSE({vddl} 0 {4*tslot} {edge} {edge} {10*tslot-edge} {segment})
-Vclamp clamp_src 0 PULSE({vddl} 0 {3*tslot+16*tclk} {edge} {edge} {10*tslot+16*tclk-edge} {segment})
-Vrst rst_src 0 PULSE(0 {vddl} 10n {edge} {edge} {2*tslot-20n} {segment})
-Vtx tx_src 0 PULSE(0 {vddl} {6*tslot+16*tclk} {edge} {edge} {2*tslot} {segment})
-Rphr phr_src phi_r_l 1k
-Rclamp clamp_src clamp_l 1k
+* One segment a code: phi_r closed for two slots, the clamp for one and a half, the FD reset in the first.
+* Sample 1 is taken before the packet and sample 4 after it. The FD model moves the packet over 0.75 us from
+* clock 16 of sample 1, so sample 3 still sees pre settling and sample 4 is the first quiet one.
+* phi_r and the clamp are driven active low, as the sequencer sends them
+Vphr phr_src 0 PULSE(0 {vddl} {2*tslot} {edge} {edge} {4*tslot-edge} {segment})
+Vclamp clamp_src 0 PULSE(0 {vddl} {tslot+16*tclk} {edge} {edge} {4*tslot+16*tclk-edge} {segment})
+Vrst rst_src 0 PULSE(0 {vddl} 10n {edge} {edge} {tslot-20n} {segment})
+Vtx tx_src 0 PULSE(0 {vddl} {2*tslot+16*tclk} {edge} {edge} {2*tslot} {segment})
+Rphr phr_src phi_r_n_l 1k
+Rclamp clamp_src clamp_n_l 1k
 Rrst rst_src rst 1k
 Rtx tx_src tx 1k
 Xp1 phi_1_l slot_phase_single first=1 last=13 level={vddl} edge=0.5n
@@ -36,7 +39,7 @@ Xp1d phi_1d_l slot_phase_single first=1 last=14 level={vddl} edge=0.5n
 Xp2 phi_2_l slot_phase_single first=17 last=29 level={vddl} edge=0.5n
 Xp2d phi_2d_l slot_phase_single first=17 last=30 level={vddl} edge=0.5n
 
-* codes change while phi_r is high, a quarter slot into each segment
+* codes change while phi_r is closed, half a slot into each segment
 Vc0 c0_src 0 PWL(0 0 {1*segment+tslot/2} 0 {1*segment+tslot/2+edge} {vddl})
 Vc1 c1_src 0 PWL(0 0 {2*segment+tslot/2} 0 {2*segment+tslot/2+edge} {vddl})
 Vc2 c2_src 0 PWL(0 0 {3*segment+tslot/2} 0 {3*segment+tslot/2+edge} {vddl})
@@ -59,11 +62,12 @@ Xfd fd rst tx vdd fd_model electrons=800
 * The FD, C1 and the hold capacitors have no DC path in the operating point: start them at their idle levels.
 * int_core is simulated extracted and flat, so C1's plates are its nets xnet_c1l and xnet_c1r.
 .ic v(fd)={vdd-0.5} v(vh_rst)={vref_level} v(vh_sig)={vref_level} v(xk.xint.xnet_c1l)={vref_level} v(xk.xint.xnet_c1r)={vref_level}
-Xk fd sel vref ibias vh_rst vh_sig clamp_l phi_r_l phi_1_l phi_1d_l phi_2_l phi_2d_l hold_rst_l hold_sig_l
+Xk fd sel vref ibias vh_rst vh_sig clamp_n_l phi_r_n_l phi_1_l phi_1d_l phi_2_l phi_2d_l hold_rst_l hold_sig_l
 + c2_0_l c2_1_l c2_2_l c2_3_l vddl vdd 0 kersamp
 Cadc_rst vh_rst 0 50f
 Cadc_sig vh_sig 0 50f
 
+.save v(xk.out) v(xk.pre) v(vref) v(xk.phi_1d) v(xk.phi_2d) v(xk.phi_r)
 .tran 20n {5*segment}
 
 .control

@@ -120,7 +120,7 @@ Cadc_sig vh_sig 0 50f
 * int_core is simulated extracted and flat, so C1's plates are its nets xnet_c1l and xnet_c1r.
 .ic v(fd)={vdd-0.5} v(vh_rst)={vref_level} v(vh_sig)={vref_level} v(xint.xnet_c1l)={vref_level} v(xint.xnet_c1r)={vref_level}
 
-.save v(col) v(fd) v(vh_rst) v(vh_sig)
+.save v(col) v(fd) v(vh_rst) v(vh_sig) v(phi_1) v(phi_1d) v(phi_2) v(phi_2d) v(hold_rst) v(hold_sig)
 * The read decks run at trtol 1, which ngspice sets in any deck with an XSPICE device. This deck has
 * none, so it is set here. At the default of 7 the gain at ss_cold spread over 0.8% with the edge and reltol.
 .options reltol=5e-4 trtol=1
@@ -192,5 +192,11 @@ else
   let gain = output_step_mv / column_step_mv
   print samples column_step_mv output_step_mv fd_step_mv gain
 end
+
+* phases at the switches, for the post's schedule check
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata phases.dat v(phi_1) v(phi_1d) v(phi_2) v(phi_2d) v(hold_rst) v(hold_sig)
 rusage time
 .endc

@@ -18,8 +18,8 @@ Ibias vdd ibias PWL(0 0 {tramp} 5u)
 Rbias_out vdd ibias 1g
 
 * sequencer in reset: clamp and phi_r closed, all else open, row not selected
-Rclamp vddl clamp_l 1k
-Rphi_r vddl phi_r_l 1k
+Rclamp_n 0 clamp_n_l 1k
+Rphi_r_n 0 phi_r_n_l 1k
 Rphi_1 0 phi_1_l 1k
 Rphi_1d 0 phi_1d_l 1k
 Rphi_2 0 phi_2_l 1k
@@ -35,7 +35,7 @@ Rrst 0 rst 1k
 Rtx 0 tx 1k
 
 Xfd fd rst tx vdd fd_model
-Xk fd sel vref ibias vh_rst vh_sig clamp_l phi_r_l phi_1_l phi_1d_l phi_2_l phi_2d_l hold_rst_l hold_sig_l
+Xk fd sel vref ibias vh_rst vh_sig clamp_n_l phi_r_n_l phi_1_l phi_1d_l phi_2_l phi_2d_l hold_rst_l hold_sig_l
 + c2_0_l c2_1_l c2_2_l c2_3_l vddl vdd 0 kersamp
 Cadc_rst vh_rst 0 50f
 Cadc_sig vh_sig 0 50f

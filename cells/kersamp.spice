@@ -7,10 +7,11 @@
 .include hold.spice
 .include phase_driver.spice
 .include phase_driver_n.spice
+.include phase_driver_inverting.spice
 .include code_driver.spice
 
 .subckt kersamp fd sel vref ibias vh_rst vh_sig
-+ clamp_l phi_r_l phi_1_l phi_1d_l phi_2_l phi_2d_l hold_rst_l hold_sig_l c2_0_l c2_1_l c2_2_l c2_3_l
++ clamp_n_l phi_r_n_l phi_1_l phi_1d_l phi_2_l phi_2d_l hold_rst_l hold_sig_l c2_0_l c2_1_l c2_2_l c2_3_l
 + vddl vdd vss
 
 * pixel and column
@@ -30,8 +31,10 @@ Cw_pre pre vss 30f $ estimated wire, preamp to int_core
 Cw_out out vss 30f $ estimated wire, int_core to hold
 
 * phase and code drivers
-Xd_clamp clamp_l clamp clamp_b vddl vdd vss phase_driver
-Xd_phi_r phi_r_l phi_r vddl vdd vss phase_driver_n
+* The sequencer sends the clamp and phi_r active low, each from a flip-flop that resets low, so
+* their drivers invert: the clamp driver's outputs are crossed and phi_r has its own cell.
+Xd_clamp clamp_n_l clamp_b clamp vddl vdd vss phase_driver
+Xd_phi_r phi_r_n_l phi_r vddl vdd vss phase_driver_inverting
 Xd_phi_1 phi_1_l phi_1 vddl vdd vss phase_driver_n
 Xd_phi_1d phi_1d_l phi_1d phi_1d_b vddl vdd vss phase_driver
 Xd_phi_2 phi_2_l phi_2 vddl vdd vss phase_driver_n

@@ -15,6 +15,14 @@ extraction. The other
 blocks are simulated from their schematics with estimated wire loads. The kit has no pinned photodiode, so the
 photodiode, transfer gate and floating diffusion (FD) are a bench model at 60 uV per electron.
 
+The specification builds the sampling switches as CMOS transmission gates. The channel departs from that
+wherever both nodes of a switch sit at vref while it conducts: C1's vg-side and vref-side switches, the
+integrator reset switch, and the vg-side and parking switches of every C2 group are lone NMOS devices, which
+have 1.8 V of gate drive at vref at every corner. Only the switches whose node moves with the signal (C1 to
+pre, the C2 groups' output side and the holds) are transmission gates. The phase drivers of phi_R, phi_1,
+phi_2 and phi_2d then need no complement. With the lighter phase and code drivers this took the channel from
+268 to 156 devices and cut the cost of a read. The departure is listed in ``signoff/pending``, and every gain, step and offset row is met with it.
+
 Block diagram
 -------------
 
@@ -28,13 +36,15 @@ Block diagram
                               |
                            bias_gen  <- ibias: column sink, preamp and integrator tails
 
-  cms_sequencer (1.2 V) --> phase_driver x4, phase_driver_n x4, code_driver x4 -- 3.3 V phases --> every switch
+  cms_sequencer (1.2 V) --> phase_driver x4, phase_driver_n x3, phase_driver_inverting, code_driver x4 -- 3.3 V phases --> every switch
 
 Pins
 ----
 
 The channel is the subcircuit ``kersamp`` in ``cells/kersamp.spice``. The sequencer ``cms_sequencer`` in
-``rtl/cms_sequencer.sv`` drives its logic inputs, one per output of the same name.
+``rtl/cms_sequencer.sv`` drives its logic inputs, one per output of the same name. Every sequencer output
+is a flip-flop that resets low, so the clamp and the integrator reset, which are closed while idle, arrive
+active low and their drivers invert them.
 
 .. list-table::
    :header-rows: 1
@@ -63,10 +73,14 @@ The channel is the subcircuit ``kersamp`` in ``cells/kersamp.spice``. The sequen
      - out
      - the integrator's output range
      - integrator output held after the reset frame and after the signal frame; the ADC takes vh_sig - vh_rst
-   * - clamp_l, phi_r_l, phi_1_l, phi_1d_l, phi_2_l, phi_2d_l
+   * - clamp_n_l, phi_r_n_l
+     - in
+     - vddl logic, active low
+     - clamp of the preamplifier and integrator reset, closed while low; the sequencer's clamp_n and phi_r_n
+   * - phi_1_l, phi_1d_l, phi_2_l, phi_2d_l
      - in
      - vddl logic
-     - clamp of the preamplifier, integrator reset, C1 sampling and transfer phases
+     - C1 sampling and transfer phases
    * - hold_rst_l, hold_sig_l
      - in
      - vddl logic

@@ -55,8 +55,12 @@ Channel and benches
 **Operating point of the whole channel failed.** Three causes: C1 floats in the idle state (every sampling
 switch open), the hold capacitors float between strobes, and d_cosim puts out zeros until its first
 evaluation, after the operating point, so the clamp and phi_R looked open. The read benches set ``.ic`` on
-the FD, C1's plates and the hold outputs, and the bench wrapper of the sequencer sends clamp and phi_R
-inverted so that zeros mean the idle state; the bridges invert them back.
+the FD, C1's plates and the hold outputs. The sequencer puts out the clamp and phi_R active low
+(clamp_n, phi_r_n), each from a flip-flop that resets low, so zeros mean the idle state. The clamp's
+phase driver has its outputs crossed and phi_R has its own inverting driver (phase_driver_inverting).
+At first the bench wrapper inverted the two lines and the bridges inverted them back, and the flow then
+built both outputs from a reset-low flip-flop and an inverter, against the rule that every output comes
+straight from a flip-flop.
 
 **Time step collapsed at the first phase edge** (2.5e-20 s at the driver input) with 0.2 ns bridge edges.
 Edges of 0.5 ns and 1 ns run. The bridges now have 0.5 ns edges into 1 kohm, and the departure from the
@@ -95,6 +99,28 @@ second time in batch mode. The card is gone; the done output is checked by the s
 **The sequencer ran ahead of the analog solution.** ngspice backs up when it rejects a time step, but a
 Verilator model cannot be rolled back, and the log showed "XSPICE time is behind vtime" about every 0.5 us.
 The d_cosim model is now declared irreversible (``irreversible=1``), so it is advanced on accepted time only.
+
+**The sequencer counted 32 clocks in 31.** The messages went on after that, and the read waveforms of the
+CI run of 818972c showed slots of 31 clocks: 255 of 258 in read_m64 at ss_cold, the 64 slots of the packet
+read's signal frame at tt, 12 of 66 in read_m16 at ss_cold. The lost clock fell inside phi_2, which was high
+for 12 clocks instead of 13. A digital trace of the bench (``eprvcd`` of the clock and the phases, read_m16
+at ss_cold, first 20 us) showed a steady 15.625 ns clock and every phase edge 0.3 ns after a clock rise,
+but 32 rises of the model in 31 clock periods: the model, not the clock, ran a clock twice. The clock's
+edges make no time points, so the step that takes in an edge can end up to the 20 ns maximum step after
+it. When it ends later than the output delay, d_cosim cuts the step back to just after the edge, ngspice
+redoes it from the last point before the edge, and each "behind vtime" line marks a model that was then
+handed again edges it had already run. The trials on the same 20 us: a 2 ns delay left 38 of those lines
+but no short slot, 7 ns 16 lines, and 20 ns none, but with a delay longer than a clock period output
+edges went missing (40 of 42 phi_1 edges in the trial, and 99 of 134 phi_1 pulses in one offset sample),
+probably because two output changes were then in flight at once. We did not trace that loss further. The fix is in the benches:
+the read body's maximum step is now 10 ns and the model's output delay 10 ns, so no step that takes in a
+clock edge can end later than the edge's outputs, and d_cosim never cuts a step back. The 20 us trial had
+no "behind vtime" line and every edge, at 3% more Newton iterations than with the 20 ns step. Every read
+post now holds each sample slot to the sequencer's schedule (32 clocks a slot, each phase's width and phi_2
+16 clocks after phi_1, 14 clocks of each hold strobe) and fails the run on a departure of a quarter clock.
+read_m16 at ss_cold then read 72 slots with the largest departure 1.5 ns and a read time of 21.496 us
+(1,376 clocks), and its gain went from 15.875 to 15.867 (schematic drivers, extracted core, with the
+inverting phi_R driver).
 
 **One offset sample stopped, and the M = 128 read ran out of time.** In the clean-clone CI run, mismatch
 sample 15 of the offset bench stopped at 3.28 us with a time step of 2.5e-20 s (reproduced alone; a change
@@ -207,6 +233,94 @@ schematic, KLU). The dark read moved from -0.037 mV to -0.061 mV at the output, 
 offset mean cannot be held to 0.1% by any solver setting, because it is itself near the numerical floor
 (-0.011 mV with mismatch off), and a 20% saving does not bring the check near its budget, so the reads
 keep gear.
+
+**A check that fits a 2-core machine.** The clean-clone run of d0afeb5 took 126 CPU minutes on an 8-core
+machine with nothing else running and 349 on the machine of the 818972c table, about 690 runs of
+int_core_step at tt on either, so on a slow 2-core machine it would need about three hours. The offset
+samples were 56% of it. Their row does not name the sequencer, so the offset bench now replays the
+sequencer's schedule from bench sources at the logic level into the channel's own drivers
+(``benches/replay_phases.spice``, each line through the same 1 kohm and 50 fF as the bridges), and
+``tests/test_replay.py`` holds every edge of the replay to the sequencer's own trace in Icarus at M = 16,
+64 and 128. With no XSPICE device ngspice keeps its trtol of 7. The settings were compared on three
+mismatch samples at tt against the sequencer bench (10 ns maximum step, reltol 5e-4), offsets in uV at
+the gate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Sample 1
+     - Sample 2
+     - Sample 3
+     - CPU s a sample
+   * - sequencer bench
+     - -10.09
+     - -8.36
+     - -11.15
+     - 180 to 184
+   * - replay, reltol 5e-4
+     - -9.85 (+0.24)
+     - -8.90 (-0.54)
+     - -11.09 (+0.06)
+     - 122 to 127
+   * - replay, reltol 1e-3 (adopted)
+     - -10.64 (-0.55)
+     - -7.50 (+0.86)
+     - -11.30 (-0.14)
+     - 80 to 82
+   * - replay, trapezoidal integration
+     - -0.77 (+9.3)
+     - -1.70 (+6.7)
+     - +0.70 (+11.8)
+     - 90 to 91
+   * - replay, 20 ns maximum step
+     - stopped at 18.55 us
+     - +6.85 (+15.2)
+     - -11.63 (-0.48)
+     - 100 to 102
+
+Each sample and the mean (+0.06 uV) moved by less than 1 uV with the replay at reltol 1e-3, which is
+adopted. The margin is thin (0.86 uV on sample 2), but the row's limit is 0.5 mV. The replayed phase
+edges agreed with the sequencer bench's within 20 ps at the drivers, the column within a median of
+0.7 uV, and the run took 30,000 time points against 65,000. All 20 samples took about 1,680 CPU s against
+3,640 s (offset at tt, extracted core, a busy 8-core machine).
+
+read_m128 replays the schedule as well. Its read time stayed at 133.496 us, its output step moved from
+16.063 to 16.068 mV and its FD movement from 1.42% to 1.39%, and it took 195 s against 349 s (tt). read_m16
+and read_m64 still read through the sequencer.
+
+c2_steps now reads one sample before and one after the packet of each code, in segments of 6 slots
+instead of 14. The steps moved by less than 0.08% (code 0 -0.305% to -0.253% at tt, -0.308% to -0.234% at
+ss_cold, code 15 +0.254% to +0.260% and +0.221% to +0.226%), because the old mean took later samples, and
+the review's group swap still reads -33.25% at code 3. It takes 37 s at tt and 72 s at ss_cold against 80 s
+and 146 s. Three samples in 5 slots fitted the row too, but the sample after the packet then fell while
+pre still settled.
+
+We tried trapezoidal integration on the reads once more, now that the offset bench has its own settings.
+It took about a quarter less time, but moved the gains beyond the 0.1% that a setting may move them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read (schematic drivers, extracted core)
+     - gear
+     - trapezoidal
+   * - read_m16, tt
+     - 15.878
+     - 15.877 (-0.005%)
+   * - read_m16, ss_cold
+     - 15.867
+     - 15.887 (+0.125%)
+   * - read_m64, tt
+     - 15.834
+     - 15.905 (+0.45%)
+   * - read_m64, ss_cold
+     - 15.893
+     - 15.901 (+0.05%)
+
+The reads keep gear, so read_m16 and read_m64 cost what they did, and they are now the larger part of
+the check. With the old clamp and phi_R drivers and the bridges inverting the two lines, read_m64 at tt
+gave 15.819, 0.1% from the new drivers' 15.834.
 
 Benches
 -------

@@ -218,3 +218,65 @@ Findings on the revised plan
      - minor
      - The noise table by device group is made before int_core is drawn.
      - ``doc/noise_groups.rst``: the integrator OTA is 1.8% to 2.2% of the M = 64 variance.
+
+Findings on the built channel
+-----------------------------
+
+A later review read the built channel, its read waveforms and the CPU tables of its clean-clone runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The co-simulated sequencer lost clocks: 255 of 258 slots of read_m64 at ss_cold were 31 clocks long,
+       with phi_2 high for 12 clocks, so the gains at ss_cold were read on a schedule the sequencer never
+       makes. The logs had "XSPICE time is behind vtime" about once a slot.
+     - serious
+     - d_cosim cut back steps that ended past its output delay and then ran clocks twice. The read body's
+       maximum step is now 10 ns and the sequencer's output delay 10 ns, so no step is cut back.
+     - Every read post (read_m16, read_m64, read_m128, offset, model_gain) holds every sample slot and hold
+       strobe to the sequencer's schedule and fails the run on a quarter clock. ``tests/test_read_measure.py``
+       and ``tests/test_model_gain_read.py`` each fail a trace with one 31-clock slot.
+   * - R15
+     - Machines here differ by up to 2.7 times in speed, and the check took 349 CPU minutes on the slower one,
+       about three hours on a 2-core machine against CI's 120 minutes.
+     - serious
+     - The offset samples replay the sequencer's schedule from bench sources into the channel's own drivers,
+       with no XSPICE device, c2_steps reads one sample before and one after each packet, and read_m128
+       replays the schedule too. Budgets are counted in runs of int_core_step at tt, the machine's speed
+       reference, 345 for the whole check.
+     - The CPU table (``doc/cpu_time.rst``) of the 2-core clean-clone run, with each bench's budget and
+       each run's share of the total. ``tests/test_replay.py`` holds the replay to the sequencer's own
+       trace of an M = 64 read, edge for edge.
+   * - R16
+     - The specification builds the sampling switches as transmission gates, and the channel uses lone NMOS
+       switches wherever both nodes sit at vref, without saying so.
+     - minor
+     - The departure is listed in ``signoff/pending`` with its reason and figures, and stated in the
+       README and the datasheet.
+     - The gain, c2_steps and offset rows, all met with the NMOS switches.
+   * - R17
+     - fd_droop measures charge that the simulator loses at the floating FD, which no tolerance that a read
+       can run at brings near 0.01%.
+     - minor
+     - The row is marked out of reach with its three recorded tolerance runs, and stays printed and pending.
+     - The row's ``out_of_reach`` entries in ``signoff/kersamp.toml`` and the design notes.
+   * - R18
+     - clamp and phi_r reset high, so the flow built them from a reset-low flip-flop and an inverter.
+     - minor
+     - The sequencer sends them active low (clamp_n, phi_r_n) and the channel's drivers invert them.
+     - Row ``flow_outputs_from_flop``, and ``tests/test_sequencer_build.py``, which checks that every output
+       flip-flop resets to 0.
+   * - R19
+     - read_channel.spice gated the FD transfer only with time after the packet read's start, so a read after
+       the packet read would carry the packet again.
+     - minor
+     - The transfer is gated to the packet read alone.
+     - No bench has a read after its packet read yet. The packet reads' ``packet_e`` shows that the
+       gated transfer still arrives.

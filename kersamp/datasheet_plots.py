@@ -16,6 +16,7 @@ NOISE_M = (4, 64, 128)
 SWING_CORNER = "ss_cold"
 SIZE = (5.0, 3.4)
 DPI = 110
+TITLE_SIZE = 9
 
 
 class PlotError(ValueError):
@@ -90,7 +91,8 @@ def against_m(model, name, points, points_label, path, title, ylabel, limit=None
         axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
     if log_y:
         axes.set_yscale("log")
-    axes.set(xscale="log", xlabel="M", ylabel=ylabel, title=title)
+    axes.set(xscale="log", xlabel="M", ylabel=ylabel)
+    axes.set_title(title, fontsize=TITLE_SIZE)
     axes.set_xticks(M_VALUES, [str(m) for m in M_VALUES])
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
@@ -109,12 +111,12 @@ def draw(spec, out, run_name):
 
     model, noise = noise_data(spec)
     against_m(model, "read_noise_m{}_uv", {c: {m: noise[c][f"read_noise_m{m}_uv"] for m in NOISE_M} for c in CORNERS},
-              ".noise estimate", out / "noise_vs_m.png", f"Read noise against M ({caption})",
+              ".noise estimate", out / "noise_vs_m.png", f"Read noise against M\n{caption}",
               "read noise at the follower gate (uVrms)", limit=90, log_y=True)
 
     model, transistors = gain_data(spec)
     against_m(model, "cms_gain_m{}", transistors, "transistors", out / "gain_vs_m.png",
-              f"CMS gain against M ({caption})", "CMS gain from the column")
+              f"CMS gain against M\n{caption}", "CMS gain from the column")
 
     levels, gains = swing_data(spec)
     figure, axes = pyplot.subplots(figsize=SIZE)
@@ -122,8 +124,8 @@ def draw(spec, out, run_name):
     axes.axhspan(-1, 1, color="grey", alpha=0.2)
     # the bottom steps fall far below -5%; the band of interest is the 1% one
     axes.set_ylim(-5, 3)
-    axes.set(xlabel="integrator output (V)", ylabel="step gain against the median (%)",
-             title=f"Integrator transfer at {SWING_CORNER} ({caption})")
+    axes.set(xlabel="integrator output (V)", ylabel="step gain against the median (%)")
+    axes.set_title(f"Integrator transfer at {SWING_CORNER}\n{caption}", fontsize=TITLE_SIZE)
     figure.tight_layout()
     figure.savefig(out / "swing_ss_cold.png", dpi=DPI)
     pyplot.close(figure)

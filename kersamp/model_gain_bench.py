@@ -21,6 +21,8 @@ def compare(env):
         "gain_error_pct": (model / transistors - 1) * 100,
         "column_step_mv": read["column_step_mv"],
         "output_step_mv": read["output_step_mv"],
+        "schedule_slots": read["schedule_slots"],
+        "schedule_error_ps": read["schedule_error_ps"],
     }
 
 

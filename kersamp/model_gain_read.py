@@ -4,14 +4,19 @@ import math
 import os
 import re
 import sys
+from pathlib import Path
 
-from kersamp import cpu
+from kersamp import cpu, read_measure, waves
 from kersamp.noise_bench import FD_MODEL, ROOT, BenchError, c1_plates, printed_values, run_ngspice, settings
 
 DECK = ROOT / "benches" / "model_gain.sp"
 CELLS = ("pixel_sf", "column_load", "bias_gen", "preamp", "int_core", "hold")
 SAMPLES = 64
 PRINTED = ("samples", "column_step_mv", "output_step_mv", "fd_step_mv", "gain")
+PHASES_FILE = "phases.dat"
+PHASES = ("time", "phi_1", "phi_1d", "phi_2", "phi_2d", "hold_rst", "hold_sig")
+# every slot of both frames, sample 0 included
+SLOTS = 2 * (SAMPLES + 1)
 
 # 200 electrons move the column by about 10 mV
 MIN_COLUMN_STEP_MV = 1.0
@@ -88,14 +93,28 @@ def read_output(text):
     return figures(values)
 
 
+def schedule(path, vdd):
+    """Slot count and worst departure in ps of the phases that the deck wrote, against the sequencer's schedule."""
+    try:
+        table = waves.read_table(path, PHASES)
+        slots, worst = read_measure.schedule(table, vdd / 2)
+    except waves.MeasureError as error:
+        raise BenchError(f"schedule: {error}") from None
+    if slots != SLOTS:
+        raise BenchError(f"schedule: {slots} sample slots, expected {SLOTS}")
+    return {"schedule_slots": slots, "schedule_error_ps": worst * 1e12}
+
+
 def transistor_read(env):
-    """One M = 64 read at the command bench's corner; the gain, column step and output step."""
+    """One M = 64 read at the command bench's corner; the gain, steps and schedule figures."""
     env = settings(env)
     try:
         values = run_ngspice(fill_deck(env), "model_gain", env["SIGNOFF_DIR"])
     except ValueError as error:
         raise BenchError(f"unreadable number in the deck's output ({error})") from None
-    return figures(values)
+    result = figures(values)
+    result.update(schedule(Path(env["SIGNOFF_DIR"]) / PHASES_FILE, env["SIGNOFF_VDD"]))
+    return result
 
 
 def main():

@@ -1,4 +1,4 @@
-"""Figures of a read bench: CMS gain, hold flatness, FD droop, read time and power."""
+"""Figures of a read bench: its schedule, CMS gain, hold flatness, FD droop, read time and power."""
 
 import argparse
 
@@ -20,7 +20,59 @@ CLOCK = 15.625e-9
 COLUMN_CLOCK = 13
 PHI_1D_FALL_CLOCK = 15
 
-COLUMNS = ("time", "col", "fd", "start", "tx", "phi_1d", "phi_r", "hold_rst", "hold_sig", "vh_rst", "vh_sig", "power")
+COLUMNS = ("time", "col", "fd", "start", "tx", "phi_1", "phi_1d", "phi_2", "phi_2d", "phi_r", "hold_rst", "hold_sig",
+           "vh_rst", "vh_sig", "power")
+
+# The sequencer's schedule: the first and last clock of each phase in a 32-clock sample slot, and the
+# hold strobe's clocks in its 16-clock slot. A lost or extra clock moves an edge by a whole clock, and
+# the drivers' rise and fall delays differ by far less than a quarter of one.
+SLOT_PHASES = {"phi_1": (1, 13), "phi_1d": (1, 14), "phi_2": (17, 29), "phi_2d": (17, 30)}
+SLOT_CLOCKS = 32
+HOLD_CLOCKS = 14
+FRAME_GAP_CLOCKS = 48
+SCHEDULE_TOLERANCE = CLOCK / 4
+
+
+def pulses(time, wave, threshold, name):
+    """Rise and fall times of every high pulse of a phase, which starts and ends the run low."""
+    rises = edges(time, wave, threshold, True)
+    falls = edges(time, wave, threshold, False)
+    if len(rises) == 0 or len(rises) != len(falls) or not np.all(falls > rises) or not np.all(rises[1:] > falls[:-1]):
+        raise MeasureError(f"{name}: {len(rises)} rises and {len(falls)} falls do not pair into pulses")
+    return rises, falls
+
+
+def schedule(table, threshold):
+    """Every sample slot and hold strobe held against the sequencer's schedule.
+
+    Each phase must be high for its number of clocks, phi_2 must rise 16 clocks after phi_1, and the slots
+    of a frame must follow each other every 32 clocks. Returns the number of slots and the largest
+    departure in seconds; a departure over a quarter clock fails the read.
+    """
+    time = table["time"]
+    found = {name: pulses(time, table[name], threshold, name) for name in (*SLOT_PHASES, "hold_rst", "hold_sig")}
+    slots = len(found["phi_1d"][0])
+    checks = []
+    for name, (first, last) in SLOT_PHASES.items():
+        rises, falls = found[name]
+        if len(rises) != slots:
+            raise MeasureError(f"{name} has {len(rises)} pulses against {slots} of phi_1d")
+        checks += [(f"{name} high", rise, (fall - rise) / CLOCK, last - first + 1) for rise, fall in zip(rises, falls)]
+    for name in ("hold_rst", "hold_sig"):
+        checks += [(f"{name} high", rise, (fall - rise) / CLOCK, HOLD_CLOCKS) for rise, fall in zip(*found[name])]
+    phi_1, phi_2 = found["phi_1"][0], found["phi_2"][0]
+    offset = SLOT_PHASES["phi_2"][0] - SLOT_PHASES["phi_1"][0]
+    checks += [("phi_1 rise to phi_2 rise", rise, (later - rise) / CLOCK, offset) for rise, later in zip(phi_1, phi_2)]
+    starts = found["phi_1d"][0]
+    for rise, following in zip(starts, starts[1:]):
+        gap = (following - rise) / CLOCK
+        if gap < FRAME_GAP_CLOCKS:
+            checks.append(("sample slot", rise, gap, SLOT_CLOCKS))
+    what, instant, clocks, expected = max(checks, key=lambda check: abs(check[2] - check[3]))
+    worst = abs(clocks - expected) * CLOCK
+    if worst > SCHEDULE_TOLERANCE:
+        raise MeasureError(f"{what} for {clocks:.2f} clocks at {instant * 1e6:.4f} us, where the sequencer gives {expected}")
+    return slots, worst
 
 
 def frames(table, m, threshold):
@@ -98,6 +150,12 @@ def measure(table, m, vdd):
 
     figures.update(packet_figures(table, reads[-1], fd_packet, vdd))
     return figures
+
+
+def schedule_figures(table, vdd):
+    """The schedule check as figures, for every read post."""
+    slots, worst = schedule(table, vdd / 2)
+    return {"schedule_slots": slots, "schedule_error_ps": worst * 1e12}
 
 
 def output_step(time, table, read):
@@ -194,12 +252,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     vdd = corner_vdd()
     table = read_table(run_folder() / args.file, COLUMNS)
+    figures = schedule_figures(table, vdd)
     if args.offset:
-        figures = offset(table, args.m, vdd)
+        figures.update(offset(table, args.m, vdd))
     elif args.single:
-        figures = packet_read(table, args.m, vdd)
+        figures.update(packet_read(table, args.m, vdd))
     else:
-        figures = measure(table, args.m, vdd)
+        figures.update(measure(table, args.m, vdd))
     for name, value in figures.items():
         if not args.only or name in args.only:
             print(f"{name} = {value:.7g}")

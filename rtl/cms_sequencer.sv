@@ -2,8 +2,10 @@
 //
 // A rising edge on start while idle runs one read: pixel reset and settling, the reset frame
 // (a dumped sample 0, M sample slots of 32 clocks, a 16-clock hold slot), the transfer pulse and
-// settling, then the signal frame in the same form. Every output is a flip-flop loaded from the
-// decode of the next state, so no output can glitch. The read takes 352 + 64 M clocks.
+// settling, then the signal frame in the same form. Every output is a flip-flop that resets to 0
+// and is loaded from the decode of the next state, so no output can glitch. The clamp and the
+// integrator reset are closed while idle, so they leave active low (clamp_n, phi_r_n). The read
+// takes 352 + 64 M clocks.
 
 `timescale 1ns / 1ps
 
@@ -16,8 +18,8 @@ module cms_sequencer (
     output logic       done,
     output logic       row_rst,
     output logic       row_tx,
-    output logic       clamp,
-    output logic       phi_r,
+    output logic       clamp_n,
+    output logic       phi_r_n,
     output logic       phi_1,
     output logic       phi_1d,
     output logic       phi_2,
@@ -118,8 +120,8 @@ module cms_sequencer (
       done       <= 1'b0;
       row_rst    <= 1'b0;
       row_tx     <= 1'b0;
-      clamp      <= 1'b1;
-      phi_r      <= 1'b1;
+      clamp_n    <= 1'b0;
+      phi_r_n    <= 1'b0;
       phi_1      <= 1'b0;
       phi_1d     <= 1'b0;
       phi_2      <= 1'b0;
@@ -144,14 +146,14 @@ module cms_sequencer (
       hold_sig <= state_next == SIGNAL_HOLD && count_next < 6'd14;
 
       // Sample 0 is taken with the integrator still in reset, so its charge is dumped
-      phi_r <= !in_frame && state_next != RESET_HOLD && state_next != SIGNAL_HOLD
-               || in_frame && sample_next == 8'd0;
+      phi_r_n <= in_frame && sample_next != 8'd0
+                 || state_next == RESET_HOLD || state_next == SIGNAL_HOLD;
 
       // The clamp opens after the first reset sample is taken and before its transfer
-      clamp <= state_next == IDLE || state_next == PIXEL_RESET || state_next == RESET_SETTLE
-               || state_next == RESET_FRAME && sample_next == 8'd0 && k < 5'd16;
+      clamp_n <= !(state_next == IDLE || state_next == PIXEL_RESET || state_next == RESET_SETTLE
+                   || state_next == RESET_FRAME && sample_next == 8'd0 && k < 5'd16);
 
-      // M and the C2 code are taken only at start, which falls inside a phi_r high interval
+      // M and the C2 code are taken only at start, which falls while phi_r_n is low
       if (state == IDLE && start_edge) begin
         m_code <= log2_m;
         done   <= 1'b0;

@@ -11,16 +11,16 @@ module sequencer_reset_tb;
   logic       start;
   logic [2:0] log2_m;
 
-  logic       busy, done, row_rst, row_tx, clamp, phi_r, phi_1, phi_1d, phi_2, phi_2d;
+  logic       busy, done, row_rst, row_tx, clamp_n, phi_r_n, phi_1, phi_1d, phi_2, phi_2d;
   logic       hold_rst, hold_sig;
   logic [3:0] c2_code;
-  wire [15:0] observed = {busy, done, row_rst, row_tx, clamp, phi_r, phi_1, phi_1d, phi_2, phi_2d,
-                          hold_rst, hold_sig, c2_code};
+  wire [15:0] observed = {busy, done, row_rst, row_tx, clamp_n, phi_r_n, phi_1, phi_1d, phi_2,
+                          phi_2d, hold_rst, hold_sig, c2_code};
 
   cms_sequencer dut (
       .clk(clk), .rst_n(rst_n), .start(start), .log2_m(log2_m),
-      .busy(busy), .done(done), .row_rst(row_rst), .row_tx(row_tx), .clamp(clamp), .phi_r(phi_r),
-      .phi_1(phi_1), .phi_1d(phi_1d), .phi_2(phi_2), .phi_2d(phi_2d),
+      .busy(busy), .done(done), .row_rst(row_rst), .row_tx(row_tx), .clamp_n(clamp_n),
+      .phi_r_n(phi_r_n), .phi_1(phi_1), .phi_1d(phi_1d), .phi_2(phi_2), .phi_2d(phi_2d),
       .hold_rst(hold_rst), .hold_sig(hold_sig), .c2_code(c2_code)
   );
 

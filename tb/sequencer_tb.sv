@@ -12,8 +12,8 @@ module sequencer_tb;
   localparam int DONE = 14;
   localparam int ROW_RST = 13;
   localparam int ROW_TX = 12;
-  localparam int CLAMP = 11;
-  localparam int PHI_R = 10;
+  localparam int CLAMP_N = 11;
+  localparam int PHI_R_N = 10;
   localparam int PHI_1 = 9;
   localparam int PHI_1D = 8;
   localparam int PHI_2 = 7;
@@ -26,16 +26,16 @@ module sequencer_tb;
   logic       start = 1'b0;
   logic [2:0] log2_m = 3'd0;
 
-  logic       busy, done, row_rst, row_tx, clamp, phi_r, phi_1, phi_1d, phi_2, phi_2d;
+  logic       busy, done, row_rst, row_tx, clamp_n, phi_r_n, phi_1, phi_1d, phi_2, phi_2d;
   logic       hold_rst, hold_sig;
   logic [3:0] c2_code;
-  wire [15:0] observed = {busy, done, row_rst, row_tx, clamp, phi_r, phi_1, phi_1d, phi_2, phi_2d,
-                          hold_rst, hold_sig, c2_code};
+  wire [15:0] observed = {busy, done, row_rst, row_tx, clamp_n, phi_r_n, phi_1, phi_1d, phi_2,
+                          phi_2d, hold_rst, hold_sig, c2_code};
 
   cms_sequencer dut (
       .clk(clk), .rst_n(rst_n), .start(start), .log2_m(log2_m),
-      .busy(busy), .done(done), .row_rst(row_rst), .row_tx(row_tx), .clamp(clamp), .phi_r(phi_r),
-      .phi_1(phi_1), .phi_1d(phi_1d), .phi_2(phi_2), .phi_2d(phi_2d),
+      .busy(busy), .done(done), .row_rst(row_rst), .row_tx(row_tx), .clamp_n(clamp_n),
+      .phi_r_n(phi_r_n), .phi_1(phi_1), .phi_1d(phi_1d), .phi_2(phi_2), .phi_2d(phi_2d),
       .hold_rst(hold_rst), .hold_sig(hold_sig), .c2_code(c2_code)
   );
 
@@ -51,8 +51,8 @@ module sequencer_tb;
       DONE:     return "done";
       ROW_RST:  return "row_rst";
       ROW_TX:   return "row_tx";
-      CLAMP:    return "clamp";
-      PHI_R:    return "phi_r";
+      CLAMP_N:  return "clamp_n";
+      PHI_R_N:  return "phi_r_n";
       PHI_1:    return "phi_1";
       PHI_1D:   return "phi_1d";
       PHI_2:    return "phi_2";
@@ -78,7 +78,7 @@ module sequencer_tb;
   //
   // We write it from the read schedule alone and count a read in clocks n after the edge that
   // takes the start. Pixel reset and settling take 128 clocks, then come the reset frame (sample 0
-  // with phi_r high, M samples, a hold slot of 16), the transfer pulse and settling (128), and the
+  // with phi_r_n low, M samples, a hold slot of 16), the transfer pulse and settling (128), and the
   // signal frame. Every output is predicted at every clock.
 
   function automatic int read_length(int m);
@@ -99,7 +99,7 @@ module sequencer_tb;
     endcase
   endfunction
 
-  // {phi_r, phi_1, phi_1d, phi_2, phi_2d, hold_rst, hold_sig} at clock f of a frame
+  // {phi_r_n, phi_1, phi_1d, phi_2, phi_2d, hold_rst, hold_sig} at clock f of a frame
   function automatic logic [6:0] frame_phases(int f, int m, bit signal);
     int slot, k, hold_clock;
     logic [6:0] phases;
@@ -107,13 +107,14 @@ module sequencer_tb;
     k = f % 32;
     phases = '0;
     if (slot <= m) begin
-      phases[6] = slot == 0;
+      phases[6] = slot != 0;
       phases[5] = k >= 1 && k <= 13;
       phases[4] = k >= 1 && k <= 14;
       phases[3] = k >= 17 && k <= 29;
       phases[2] = k >= 17 && k <= 30;
     end else begin
       hold_clock = f - 32 * (m + 1);
+      phases[6] = 1'b1;
       phases[1] = !signal && hold_clock < 14;
       phases[0] = signal && hold_clock < 14;
     end
@@ -128,8 +129,6 @@ module sequencer_tb;
     outputs[3:0] = code;
     if (!active) begin
       outputs[DONE] = done_flag;
-      outputs[CLAMP] = 1'b1;
-      outputs[PHI_R] = 1'b1;
       return outputs;
     end
 
@@ -137,8 +136,7 @@ module sequencer_tb;
     outputs[BUSY] = 1'b1;
     outputs[ROW_RST] = n < 64;
     outputs[ROW_TX] = n >= transfer && n < transfer + 64;
-    outputs[CLAMP] = n < 128 + 16;
-    outputs[PHI_R] = 1'b1;
+    outputs[CLAMP_N] = n >= 128 + 16;
     if (n >= 128 && n < transfer) outputs[10:4] = frame_phases(n - 128, m, 1'b0);
     else if (n >= transfer + 128) outputs[10:4] = frame_phases(n - transfer - 128, m, 1'b1);
     return outputs;
@@ -230,7 +228,7 @@ module sequencer_tb;
   logic [15:0] previous;
   int          read_log2m = 0;
   int          busy_clocks = 0;
-  int          phi_1_pulses = 0, phi_2_pulses = 0, phi_r_falls = 0, clamp_falls = 0;
+  int          phi_1_pulses = 0, phi_2_pulses = 0, phi_r_n_rises = 0, clamp_n_rises = 0;
   int          hold_rst_strobes = 0, hold_sig_strobes = 0;
   int          hold_clocks = 0, row_clocks = 0;
   int          since_hold_fall = 1000, since_phi_1d_fall = 1000, since_phi_2d_fall = 1000;
@@ -242,8 +240,8 @@ module sequencer_tb;
     busy_clocks = 0;
     phi_1_pulses = 0;
     phi_2_pulses = 0;
-    phi_r_falls = 0;
-    clamp_falls = 0;
+    phi_r_n_rises = 0;
+    clamp_n_rises = 0;
     hold_rst_strobes = 0;
     hold_sig_strobes = 0;
     hold_clocks = 0;
@@ -262,12 +260,13 @@ module sequencer_tb;
     if (!passed(!phi_1 || phi_1d)) report("phi_1 high without phi_1d");
     if (!passed(!phi_2 || phi_2d)) report("phi_2 high without phi_2d");
     if (!passed(!(hold_rst && hold_sig))) report("both hold strobes high");
-    if (!passed(!(hold_rst || hold_sig) || !(phi_r || phi_1 || phi_1d || phi_2 || phi_2d || clamp)))
-      report("a phase is high during a hold strobe");
+    if (!passed(!(hold_rst || hold_sig)
+                || phi_r_n && clamp_n && !(phi_1 || phi_1d || phi_2 || phi_2d)))
+      report("a phase is active during a hold strobe");
     if (!passed(!done || !busy)) report("done high while busy");
-    if (!passed(phi_r || busy)) report("phi_r low while idle");
-    if (!phi_r && read_seen && !passed(c2_code === code_for(read_log2m)))
-      report($sformatf("c2_code %0d with phi_r low at M = %0d", c2_code, 1 << read_log2m));
+    if (!passed(!phi_r_n || busy)) report("phi_r_n high while idle");
+    if (phi_r_n && read_seen && !passed(c2_code === code_for(read_log2m)))
+      report($sformatf("c2_code %0d with phi_r_n high at M = %0d", c2_code, 1 << read_log2m));
   endtask
 
   task automatic check_changes();
@@ -284,12 +283,12 @@ module sequencer_tb;
     if (busy) busy_clocks++;
 
     // Code switching and phase order
-    if (observed[3:0] !== previous[3:0] && !passed(previous[PHI_R] && phi_r))
-      report("c2_code changed while phi_r was low");
+    if (observed[3:0] !== previous[3:0] && !passed(!previous[PHI_R_N] && !phi_r_n))
+      report("c2_code changed while phi_r_n was high");
     if (rose[PHI_1]) phi_1_pulses++;
     if (rose[PHI_2]) phi_2_pulses++;
-    if (fell[PHI_R]) phi_r_falls++;
-    if (fell[CLAMP]) clamp_falls++;
+    if (rose[PHI_R_N]) phi_r_n_rises++;
+    if (rose[CLAMP_N]) clamp_n_rises++;
     if ((rose[PHI_1] || rose[PHI_1D]) && !passed(rose[PHI_1] && rose[PHI_1D]))
       report("phi_1 and phi_1d rise apart");
     if ((rose[PHI_2] || rose[PHI_2D]) && !passed(rose[PHI_2] && rose[PHI_2D]))
@@ -340,8 +339,8 @@ module sequencer_tb;
         report($sformatf("read of %0d clocks at M = %0d", busy_clocks, 1 << read_log2m));
       if (!passed(phi_1_pulses == 2 * ((1 << read_log2m) + 1) && phi_2_pulses == phi_1_pulses))
         report($sformatf("%0d phi_1 and %0d phi_2 pulses", phi_1_pulses, phi_2_pulses));
-      if (!passed(phi_r_falls == 2 && clamp_falls == 1))
-        report($sformatf("%0d phi_r and %0d clamp falls", phi_r_falls, clamp_falls));
+      if (!passed(phi_r_n_rises == 2 && clamp_n_rises == 1))
+        report($sformatf("%0d phi_r_n and %0d clamp_n rises", phi_r_n_rises, clamp_n_rises));
     end
 
     // done only after a whole read that ended on a complete signal hold
@@ -368,7 +367,8 @@ module sequencer_tb;
   always @(negedge rst_n) begin
     #0.5;
     compare_with_model("reset");
-    if (!passed(!done && !busy && clamp && phi_r)) report("outputs not idle at once after rst_n fell");
+    if (!passed(!done && !busy && !clamp_n && !phi_r_n))
+      report("outputs not idle at once after rst_n fell");
     clear_properties();
     previous = observed;
   end

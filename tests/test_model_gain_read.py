@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from kersamp import model_gain_read
@@ -8,6 +9,10 @@ from kersamp.noise_bench import BenchError, printed_values
 
 CASES = Path(__file__).parent / "cases"
 RUN_LOG = (CASES / "model_gain_run.log").read_text()
+
+CLOCK = 15.625e-9
+EDGE = 2e-9
+PHASE_CLOCKS = {"phi_1": (1, 13), "phi_1d": (1, 14), "phi_2": (17, 29), "phi_2d": (17, 30)}
 
 EXTRACTED_CORE = """* int_core, extracted
 .subckt int_core pre out vref ib vdd vss
@@ -21,6 +26,32 @@ Xota vref vg out ib vdd vss integrator_ota
 Xnet pre out vref vg vdd vss sc_network
 .ends int_core
 """
+
+
+def write_phases(folder, short_slot=None, vdd=3.0):
+    """The deck's phases at M = 64 as a wrdata file; short_slot ends that reset-frame slot one clock early."""
+    slot_starts = []
+    for frame in (128, 2352):
+        slot_starts += [frame + 32 * sample for sample in range(65)]
+    slot_starts = np.array(slot_starts, dtype=float)
+    if short_slot is not None:
+        slot_starts[short_slot + 1:65] -= 1
+    pulses = {name: [(start + first, start + last + 1) for start in slot_starts]
+              for name, (first, last) in PHASE_CLOCKS.items()}
+    pulses["hold_rst"] = [(2208, 2222)]
+    pulses["hold_sig"] = [(4432, 4446)]
+    time = np.arange(0, 4500 * CLOCK, CLOCK / 8)
+    columns = {}
+    for name, clocks in pulses.items():
+        corners = [(0.0, 0.0)]
+        for rise, fall in clocks:
+            corners += [(rise * CLOCK - EDGE / 2, 0.0), (rise * CLOCK + EDGE / 2, vdd),
+                        (fall * CLOCK - EDGE / 2, vdd), (fall * CLOCK + EDGE / 2, 0.0)]
+        instants, levels = zip(*corners)
+        columns[name] = np.interp(time, instants, levels)
+    rows = np.column_stack([time, *columns.values()])
+    header = " time " + " ".join(f"v({name})" for name in columns)
+    np.savetxt(folder / model_gain_read.PHASES_FILE, rows, fmt="%.9e", header=header, comments="")
 
 
 def environment(tmp_path, core=EXTRACTED_CORE):
@@ -98,11 +129,14 @@ def test_transistor_read(tmp_path, monkeypatch):
     def fake_run(text, name, workdir):
         decks.append(text)
         assert Path(workdir) == tmp_path
+        write_phases(tmp_path)
         return printed_values(RUN_LOG)
 
     monkeypatch.setattr(model_gain_read, "run_ngspice", fake_run)
     figures = model_gain_read.transistor_read(env)
     assert figures["gain"] == pytest.approx(16.0)
+    assert figures["schedule_slots"] == 130
+    assert figures["schedule_error_ps"] < 100
     assert ".param vdd=3 vddl=1.08" in decks[0]
 
     def failed_run(text, name, workdir):
@@ -120,3 +154,22 @@ def test_main_fails_without_environment(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model_gain_read.main() == 1
     assert "missing environment" in capsys.readouterr().err
+
+
+def test_slot_of_31_clocks_fails(tmp_path, monkeypatch):
+    env = environment(tmp_path)
+
+    def short_run(text, name, workdir):
+        write_phases(tmp_path, short_slot=20)
+        return printed_values(RUN_LOG)
+
+    monkeypatch.setattr(model_gain_read, "run_ngspice", short_run)
+    with pytest.raises(BenchError, match="sample slot for 31.00 clocks"):
+        model_gain_read.transistor_read(env)
+
+
+def test_missing_phases_fail(tmp_path, monkeypatch):
+    env = environment(tmp_path)
+    monkeypatch.setattr(model_gain_read, "run_ngspice", lambda text, name, workdir: printed_values(RUN_LOG))
+    with pytest.raises(BenchError, match="no waveform"):
+        model_gain_read.transistor_read(env)

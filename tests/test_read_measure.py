@@ -22,16 +22,19 @@ def kicks(time, edges_at, amplitude, decay=10e-9):
     return wave
 
 
-def synthetic(m, col_steps, out_steps, fd_steps, leak=0.0, hold_kick=0.0, reads=2, warmup=False, kick=0.0):
+def synthetic(m, col_steps, out_steps, fd_steps, leak=0.0, hold_kick=0.0, reads=2, warmup=False, kick=0.0, lost=None):
     """Reads on the sequencer's schedule, with square phases and known levels.
 
     With warmup, a read of one sample with no packet comes first. With kick, every phi_1d edge kicks
-    the column, twice as hard in the last signal frame as elsewhere.
+    the column, twice as hard in the last signal frame as elsewhere. With lost = (read, sample), that
+    slot of the read's reset frame loses its clock 20, inside phi_2, and every later edge comes one
+    clock early.
     """
     plan = [(1, 0.0, 0.0, 0.0)] if warmup else []
     plan += [(m, col_steps[read], out_steps[read], fd_steps[read]) for read in range(reads)]
     periods = [(352 + 64 * samples) * CLOCK for samples, *_ in plan]
-    time = np.arange(0, sum(periods) + 2e-6 * len(plan) + 2e-6, CLOCK / 8)
+    # samples fall half a step off the clock grid, so no edge lands on a sample
+    time = np.arange(0, sum(periods) + 2e-6 * len(plan) + 2e-6, CLOCK / 8) + CLOCK / 16
     table = {name: np.zeros_like(time) for name in read_measure.COLUMNS if name != "time"}
     table["time"] = time
     table["phi_r"][:] = VDD
@@ -45,7 +48,13 @@ def synthetic(m, col_steps, out_steps, fd_steps, leak=0.0, hold_kick=0.0, reads=
         for frame, frame_start in (("reset", reset_frame), ("signal", reset_frame + (48 + 32 * samples + 128) * CLOCK)):
             for sample in range(samples + 1):
                 slot = frame_start + sample * SLOT
+                short = lost is not None and frame == "reset" and (read, sample) == tuple(lost)
+                table["phi_1"] += pulse(time, slot + CLOCK, slot + 14 * CLOCK)
                 table["phi_1d"] += pulse(time, slot + CLOCK, slot + 15 * CLOCK)
+                table["phi_2"] += pulse(time, slot + 17 * CLOCK, slot + (29 if short else 30) * CLOCK)
+                table["phi_2d"] += pulse(time, slot + 17 * CLOCK, slot + (30 if short else 31) * CLOCK)
+                if short:
+                    frame_start -= CLOCK
                 strength = 2 if frame == "signal" and read == len(plan) - 1 else 1
                 table["col"] += kicks(time, (slot + CLOCK, slot + 15 * CLOCK), strength * kick)
             phi_r_low = (time >= frame_start + SLOT) & (time < frame_start + (samples + 1) * SLOT + 16 * CLOCK)
@@ -78,6 +87,38 @@ def test_gain_of_a_known_read():
     assert figures["sf_gain"] == pytest.approx(1.0 / 1.2, rel=1e-3)
     assert figures["power_mw"] == pytest.approx(0.3, rel=1e-6)
     assert figures["read_time_us"] == pytest.approx(5.5 + 4, abs=0.1)
+
+
+def test_schedule_of_a_read():
+    table = synthetic(4, col_steps=(0.0, 1.0e-3), out_steps=(0.0, 16.0e-3), fd_steps=(0.0, 1.2e-3), warmup=True)
+    figures = read_measure.schedule_figures(table, VDD)
+    # two slots in each frame of the warm-up read, five in each frame of the two reads
+    assert figures["schedule_slots"] == 2 * 2 + 2 * 2 * 5
+    assert figures["schedule_error_ps"] < 1000
+
+
+def test_a_slot_of_31_clocks_fails():
+    table = synthetic(4, col_steps=(0.0, 1.0e-3), out_steps=(0.0, 16.0e-3), fd_steps=(0.0, 1.2e-3), lost=(1, 2))
+    with pytest.raises(MeasureError, match=r"phi_2d? high for 1[23]\.00 clocks"):
+        read_measure.schedule(table, VDD / 2)
+    # the gain itself reads on, so only the schedule check shows the lost clock
+    assert read_measure.measure(table, 4, VDD)["cms_gain"] == pytest.approx(16.0, rel=1e-3)
+
+
+def test_a_long_or_shifted_phase_fails():
+    table = synthetic(4, col_steps=(0.0, 1.0e-3), out_steps=(0.0, 16.0e-3), fd_steps=(0.0, 1.2e-3))
+    time = table["time"]
+    slot = read_measure.pulses(time, table["phi_1d"], VDD / 2, "phi_1d")[0][3] - CLOCK
+    late = table["phi_2d"] + pulse(time, slot + 31 * CLOCK, slot + 32 * CLOCK)
+    with pytest.raises(MeasureError, match="phi_2d high for 15.00 clocks"):
+        read_measure.schedule(dict(table, phi_2d=late), VDD / 2)
+    shifted = np.interp(time - CLOCK, time, table["phi_2"])
+    with pytest.raises(MeasureError, match="phi_2 rise"):
+        read_measure.schedule(dict(table, phi_2=shifted), VDD / 2)
+    unpaired = table["hold_sig"].copy()
+    unpaired[time > time[-1] - 2 * CLOCK] = VDD
+    with pytest.raises(MeasureError, match="hold_sig"):
+        read_measure.schedule(dict(table, hold_sig=unpaired), VDD / 2)
 
 
 def test_column_kicks_at_the_edges_are_not_read():

@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -37,16 +38,23 @@ def test_synthesis_has_no_latch_and_registered_outputs(tmp_path):
     assert not [kind for kind in cell_types if "LATCH" in kind.upper() or "_SR_" in kind]
 
     # Every output bit must be the Q of a flip-flop, so no phase can glitch
-    flop_outputs = set()
+    flop_outputs = {}
     for cell in module["cells"].values():
         if "DFF" in cell["type"]:
-            flop_outputs.update(cell["connections"]["Q"])
+            for bit in cell["connections"]["Q"]:
+                flop_outputs[bit] = cell["type"]
     outputs = {name: port["bits"] for name, port in module["ports"].items()
                if port["direction"] == "output"}
     assert len(outputs) == 13
+    assert sum(len(bits) for bits in outputs.values()) == 16
     combinational = [name for name, bits in outputs.items()
                      if any(bit not in flop_outputs for bit in bits)]
     assert combinational == []
+
+    # A flop that resets to 1 is mapped to a reset-low cell with an inverter after it
+    reset_high = [name for name, bits in outputs.items()
+                  if any(not re.match(r"\$_DFFE?_[PN]N0", flop_outputs[bit]) for bit in bits)]
+    assert reset_high == []
 
 
 def test_cosim_library_builds_from_a_bare_tree(tmp_path):

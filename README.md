@@ -18,8 +18,17 @@ above. Every MOS device is sg13_hv (3.3 V) and every capacitor is cap_cmim. A Sy
                              |
                           bias_gen  <- IBIAS: column sink, preamp and integrator tails
 
- cms_sequencer (RTL) -- 1.2 V phases --> phase_driver x4, phase_driver_n x4, code_driver x4 -- 3.3 V phases --> every switch
+ cms_sequencer (RTL) -- 1.2 V phases --> phase_driver x4, phase_driver_n x3, phase_driver_inverting, code_driver x4 -- 3.3 V phases --> every switch
 ```
+
+The specification builds the sampling switches as CMOS transmission gates. The channel departs from it
+wherever both nodes of a switch sit at vref while it conducts: C1's vg-side and vref-side switches, the
+integrator reset switch and the vg-side and parking switches of every C2 group are lone NMOS devices,
+with 1.8 V of gate drive at every corner, so their phase drivers need no complement. Only the switches
+whose node moves with the signal (C1 to pre, the C2 groups' output side and the holds) are transmission
+gates. The departure is listed in `signoff/pending`, and every gain, step and offset row is met with it.
+The sequencer's outputs all come from flip-flops that reset low, so the clamp and phi_R, closed while
+idle, arrive active low (`clamp_n_l`, `phi_r_n_l`) and their drivers invert them.
 
 ## Results
 
@@ -109,7 +118,7 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 
 | Path | Contents |
 |---|---|
-| `cells/` | one block a file: pixel_sf, column_load, bias_gen, preamp, int_core, hold, phase_driver, phase_driver_n, code_driver; `kersamp.spice` ties them into the channel |
+| `cells/` | one block a file: pixel_sf, column_load, bias_gen, preamp, int_core, hold, phase_driver, phase_driver_n, phase_driver_inverting, code_driver; `kersamp.spice` ties them into the channel |
 | `layout/int_core.py` | the int_core layout, a klayout.db script with the kit's PCells; it writes `build/layout/int_core.gds` and `doc/int_core_layout.png` |
 | `rtl/cms_sequencer.sv` | the CMS sequencer |
 | `benches/` | ngspice decks; `benches/cosim/` holds the sequencer's bench wrapper for d_cosim |
@@ -123,9 +132,9 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 
 | Bench | What it does | Rows |
 |---|---|---|
-| read_m64, read_m16 | a warm-up read at M = 1, a dark read, then a 20-electron read through the sequencer; gain from the column step col_rst - col_sig, read at clock 13 of each integrated sample | read_typical, cms_gain_m64, read_m16, power, hold_flat |
-| read_m128 | a warm-up read, then one M = 128 packet read | read_time_m128 (stretch), fd_droop |
-| offset | a warm-up read, then a zero-signal read at M = 64 with 20 mismatch samples, referred to the gate by the nominal gain of 16 and the follower's gain from a transfer after the read | offset_m64 |
+| read_m64, read_m16 | a warm-up read at M = 1, a dark read, then a 20-electron read through the sequencer (d_cosim); gain from the column step col_rst - col_sig, read at clock 13 of each integrated sample | read_typical, cms_gain_m64, read_m16, power, hold_flat |
+| read_m128 | a warm-up read, then one M = 128 packet read, with the phases replayed from bench sources on the sequencer's schedule | read_time_m128 (stretch), fd_droop |
+| offset | a warm-up read, then a zero-signal read at M = 64 with 20 mismatch samples, phases replayed as in read_m128, referred to the gate by the nominal gain of 16 and the follower's gain from a transfer after the read | offset_m64 |
 | noise | .noise of the sampling and transfer phases (plain decks `benches/noise_*.sp`) through the CMS transfer function | read_noise_m64, read_noise_m128 (stretch) |
 | model | block simulations at the corner (`benches/model_sampling.sp`, `model_transfer.sp`, `model_settling.sp`: .op, .ac, .noise split into white and 1/f, a short sampling transient) feed the CMS model, which prints the read noise at M = 1 to 128, its terms by group and the CMS gain | noise_ratio_m4_m64, model_noise_m64 |
 | model_gain | the model's CMS gain at M = 64 against one 200-electron read at M = 64 with the phases from bench sources through 1 kohm and no dark read (`benches/model_gain.sp`) | model_gain |
@@ -133,9 +142,15 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 | stability | loop gain of each OTA in each feedback phase, every C2 code (Tian's method); the preamp's probe sits between its OTA and network, the integrator's inside the simulated int_core at the OTA's input gate | pm_preamp, pm_integrator |
 | startup | supply ramp from 0 V, sequencer in reset | startup |
 | phase_driver | the drivers of phi_1, phi_1d, phi_2 and phi_2d replaying two sample slots | phase_gap, phase_delayed_fall |
-| c2_steps | a few samples at codes 0, 1, 3, 7 and 15 through the channel's code inputs | c2_steps |
+| c2_steps | one sample before and one after a packet at codes 0, 1, 3, 7 and 15 through the channel's code inputs | c2_steps |
 | logic, flow | RTL bench with reference model and reset test; OpenROAD flow at slow and fast corners, and a trace of every output of the routed netlist back to a flip-flop | logic_bench, logic_reset, flow_* |
 | int_core_step (int_core's own configuration) | the extracted core alone, phases from sources through 1 kohm, seven samples at code 0 and at code 15 | int_core_step |
+
+Every read post (read_m16, read_m64, read_m128, offset and model_gain) holds each sample slot to the
+sequencer's schedule, 32 clocks a slot with every phase its number of clocks wide, and fails the run on a
+departure of a quarter clock; it prints `schedule_slots` and the largest departure, `schedule_error_ps`.
+The replayed phases of read_m128 and offset are held to the sequencer's own trace in Icarus, edge for
+edge, by `tests/test_replay.py`.
 
 The design review's findings and their covers are in `doc/design_review.rst`, the failures met on the
 way in `doc/design_notes.rst`, and the CPU time of each bench run in `doc/cpu_time.rst`.
