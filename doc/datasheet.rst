@@ -144,7 +144,9 @@ bench), the others from transistor-level ngspice runs with the extracted int_cor
 
 .. include:: datasheet_table.rst
 
-The figures come from the clean-clone CI run of commit 818972c. The model's noise by device group, beside
+The figures come from the clean-clone CI run of commit 7df696e, made on two cores. The offset samples and
+the M = 128 read replay the sequencer's schedule from bench sources, and the M = 16 and M = 64 reads run
+the sequencer itself. The model's noise by device group, beside
 the .noise estimate, is in ``doc/noise_model.rst``, and the failures met on the way are in the design notes.
 
 Timing of one read
@@ -186,13 +188,14 @@ A rising edge on start runs one read of 352 + 64 M clocks (69.5 us at M = 64, 13
 In each 32-clock sample slot phi_1 is high for clocks 1 to 13 and phi_1d for 1 to 14 (C1 samples the
 preamplifier output), then phi_2 for 17 to 29 and phi_2d for 17 to 30 (C1 is emptied into C2). The vg-side
 switch of C1 always opens first. After the phase drivers, 29.8 ns or more separate the fall of one phase
-from the rise of the next (phase_gap, limit 15 ns).
+from the rise of the next (phase_gap, limit 15 ns). Every read bench checks each of its sample slots and
+hold strobes against this schedule and fails on a departure of a quarter clock.
 
 Curves
 ------
 
 The plots are drawn by ``python3 -m kersamp.datasheet_plots`` (``make datasheet``) from the run folders of the
-clean-clone CI run of commit 818972c.
+clean-clone CI run of commit 7df696e.
 
 .. image:: noise_vs_m.png
 

@@ -322,6 +322,12 @@ The reads keep gear, so read_m16 and read_m64 cost what they did, and they are n
 the check. With the old clamp and phi_R drivers and the bridges inverting the two lines, read_m64 at tt
 gave 15.819, 0.1% from the new drivers' 15.834.
 
+The clean-clone run of 7df696e on two cores (``taskset -c 0,1``) passed in 40 minutes with 74.5 CPU
+minutes, 407 runs of int_core_step at tt (11.0 s in that run), where d0afeb5 took about 690. That is 59%
+of it, short of the half we aimed for. The offset samples are 40% of it and read_m16 and read_m64 39%,
+and the largest run (read_m64 at ff_hot) is 7.8%. On a slow 2-core machine the benches alone would take
+about 100 minutes.
+
 Benches
 -------
 

@@ -23,15 +23,15 @@ TOTAL_BUDGET = 345
 LARGEST_SHARE = 0.10
 BUDGET = {
     "c2_steps": (4, 8.0),
-    "flow": (1, 12.0),
+    "flow": (1, 13.0),
     "int_core_step": (4, 1.2),
     "logic": (1, 1.0),
     "model": (4, 0.8),
     "model_gain": (4, 5.0),
     "noise": (4, 0.5),
-    "offset": (20, 9.0),
+    "offset": (20, 9.5),
     "phase_driver": (4, 0.2),
-    "read_m128": (1, 22.0),
+    "read_m128": (1, 24.0),
     "read_m16": (4, 10.0),
     "read_m64": (4, 34.0),
     "stability": (4, 2.5),

@@ -37,16 +37,16 @@ channel figure below simulates its extraction (capacitance only, with the finger
 `make extracted`). The other blocks are simulated from their schematics. Simulations are ngspice 45 with the
 kit's models. The noise figures are .noise estimates passed through the CMS transfer function and referred to
 the follower gate. Each figure names the bench that made it, and "all corners" means tt, ss_cold, ss_hot and
-ff_hot. The figures come from one clean-clone run of `make check` on an 8-core machine (commit 818972c, 62
-minutes). `make check` renews the whole table in `build/signoff/kersamp/spec/table.md` and
+ff_hot. The figures come from one clean-clone run of `.ci/run` made as a 2-core machine would make it
+(commit 7df696e, `taskset -c 0,1`, 40 minutes). `make check` renews the whole table in `build/signoff/kersamp/spec/table.md` and
 `build/signoff/int_core/spec/table.md`.
 
 | Figure | Limit | Result | Run, source |
 |---|---|---|---|
-| CMS gain at M = 64, typical corner (read_typical) | 15.68 to 16.32 | 15.91 | read_m64 at tt, extracted core |
-| CMS gain at M = 64, every corner | 15.68 to 16.32 | 15.85 to 15.93 | read_m64 at all corners, extracted core |
-| CMS gain at M = 16, every corner | 15.68 to 16.32 | 15.83 to 15.88 | read_m16 at all corners, extracted core |
-| Packet read at M = 64, tt | 20 electrons | 20.00 electrons | read_m64 at tt, extracted core |
+| CMS gain at M = 64, typical corner (read_typical) | 15.68 to 16.32 | 15.83 | read_m64 at tt, extracted core |
+| CMS gain at M = 64, every corner | 15.68 to 16.32 | 15.83 to 16.05 | read_m64 at all corners, extracted core |
+| CMS gain at M = 16, every corner | 15.68 to 16.32 | 15.82 to 15.97 | read_m16 at all corners, extracted core |
+| Packet read at M = 64, tt | 20 electrons | 19.98 electrons | read_m64 at tt, extracted core |
 | Read noise at M = 64, worst corner | at most 90 uVrms | 82.4 (ss_hot); 68.4 at ss_cold | noise at all corners, extracted core, .noise estimate |
 | Read noise at M = 4 over M = 64 | at least 2.0 | 1.921 (ss_cold) to 2.067 (ff_hot), 1.989 at tt: not met at three corners, out of reach after three recorded attempts | model at all corners, extracted core; the .noise estimate gives 1.839 to 1.959 |
 | Read noise at M = 128 (stretch) | at most 70 uVrms | 65.3 to 78.6 | noise at all corners, extracted core, .noise estimate |
@@ -54,22 +54,22 @@ minutes). `make check` renews the whole table in `build/signoff/kersamp/spec/tab
 | Phase margin, preamp | at least 60 deg | 82.9 deg | stability at all corners, schematic preamp |
 | Phase margin, integrator, every code | at least 60 deg | 72.5 deg | stability at all corners, extracted core |
 | Start-up to 1% | at most 20 us | 1.09 us | startup at all corners, extracted core |
-| Residual offset at M = 64, mean and 3 sigma | within 0.5 mV | -0.0099 mV mean, 3 sigma bounds -0.0142 and -0.0055 mV | offset, 20 mismatch samples at tt, extracted core |
+| Residual offset at M = 64, mean and 3 sigma | within 0.5 mV | -0.0104 mV mean, 3 sigma bounds -0.0151 and -0.0058 mV | offset, 20 mismatch samples at tt, phases replayed, extracted core |
 | Channel power at tt, 3.3 V | at most 0.6 mW | 0.285 mW | read_m64 at tt, extracted core |
 | Model against transistors, CMS gain at M = 64 | within 1% | +0.06% to +0.56% | model_gain at all corners, extracted core |
 | Read noise at M = 64 from the model (own row) | at most 90 uVrms | 69.1 to 83.4 uVrms | model at all corners, extracted core |
-| Full M = 128 read (stretch) | at most 140 us | 131.5 us | read_m128 at tt, extracted core |
-| Hold flatness across phi_R (own row) | at most 160 uV | 0.72 uV or less | read_m64 at all corners, extracted core |
-| FD movement in an M = 128 read (own row) | at most 0.01% | 1.34% (not met, numerical); 0.19% to 0.85% in the M = 16 and M = 64 reads | read_m128 at tt, extracted core |
+| Full M = 128 read (stretch) | at most 140 us | 133.5 us | read_m128 at tt, phases replayed, extracted core |
+| Hold flatness across phi_R (own row) | at most 160 uV | 0.74 uV or less | read_m64 at all corners, extracted core |
+| FD movement in an M = 128 read (own row) | at most 0.01% | 1.385% (not met, numerical, out of reach after three tolerance runs); 0.23% to 0.89% in the M = 16 and M = 64 reads | read_m128 at tt, phases replayed, extracted core |
 | Phase gap, fall to next rise (own row) | at least 15 ns | 29.8 ns | phase_driver at all corners, schematic |
 | phi to phi_d fall (own row) | at least 5 ns | 14.6 ns | phase_driver at all corners, schematic |
-| C2 step against C1 / C2, codes 0 to 15 (own row) | within 2% | -0.34% to +0.27% | c2_steps at all corners, extracted core |
-| int_core alone, step against C1 / C2 at codes 0 and 15 (own row) | within 2% | -0.45% to +0.17% | int_core_step at all corners, extracted core |
+| C2 step against C1 / C2, codes 0 to 15 (own row) | within 2% | -0.29% to +0.28% | c2_steps at all corners, extracted core |
+| int_core alone, step against C1 / C2 at codes 0 and 15 (own row) | within 2% | -0.43% to +0.16% | int_core_step at all corners, extracted core |
 | int_core DRC and LVS | clean, match | clean, match; 209 by 185 um (38,725 um2) | signoff/int_core.toml |
 | Sequencer bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | logic, Icarus |
-| Sequencer setup and hold slack, 5% derate | at least 0 | 11.18 ns and 0.186 ns | flow, OpenROAD at slow and fast corners |
+| Sequencer setup and hold slack, 5% derate | at least 0 | 11.27 ns and 0.187 ns | flow, OpenROAD at slow and fast corners |
 | Routed sequencer violations | 0 | 0 | flow |
-| Sequencer outputs not straight from a flip-flop (own row) | 0 | 2 (clamp and phi_r, through an inverter; not met) | flow, routed netlist |
+| Sequencer outputs not straight from a flip-flop (own row) | 0 | 0 of 16 | flow, routed netlist |
 
 The planted faults are all caught in that run: the integrator OTA without its output capacitor, drawn and
 in the schematic (pm_integrator), the follower drawn a tenth as wide, which lifts the model's M = 64 noise
@@ -82,7 +82,8 @@ estimate.
 
 At the five crossings of `make crossings` (sf at 3.6 V with vddl 1.08 V and -20 C, fs and ff at 3.0 V and
 85 C, tt with the passives at wcs and bcs) the phase gaps, both phase margins, start-up, swing, the M = 16
-gain and hold flatness all held their limits, with int_core extracted (`doc/crossings.rst`).
+gain and hold flatness all held their limits, with int_core extracted (`doc/crossings.rst`, run on
+7df696e). The M = 16 gain there was 15.86 to 15.89, and every read kept the sequencer's schedule.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending` with their
 reasons and best figures. CI prints that list.
@@ -94,7 +95,8 @@ Two commands do all the set-up on a fresh machine with the tools below:
 - `make read` builds the sequencer's co-simulation library, draws and extracts int_core, and runs one M = 64
   read at the typical corner: a warm-up read at M = 1, a dark read, then a 20-electron packet. It prints the
   packet in electrons (`packet_e`), the CMS gain from the column line (`cms_gain`) and the other figures of
-  the read. The read takes about 16 CPU minutes.
+  the read. The read took 335 CPU s at tt in the CI run of 7df696e, and about 2.7 times that on the
+  slowest machine seen.
 - `make check` runs what CI runs: it draws and extracts int_core (`make layout extracted`), runs the unit
   tests, then `signoff run signoff/int_core.toml` (DRC, LVS and the core's own row) and
   `signoff run signoff/kersamp.toml` (the channel), and prints the CPU time of every bench run.
