@@ -283,7 +283,8 @@ Each sample and the mean (+0.06 uV) moved by less than 1 uV with the replay at r
 adopted. The margin is thin (0.86 uV on sample 2), but the row's limit is 0.5 mV. The replayed phase
 edges agreed with the sequencer bench's within 20 ps at the drivers, the column within a median of
 0.7 uV, and the run took 30,000 time points against 65,000. All 20 samples took about 1,680 CPU s against
-3,640 s (offset at tt, extracted core, a busy 8-core machine).
+3,640 s (offset at tt, extracted core, a busy 8-core machine). KLU brought nothing here either: samples 1 to
+3 took 91 to 93 s with it against 85 to 86 s without, and moved by 0.05 to 0.33 uV.
 
 read_m128 replays the schedule as well. Its read time stayed at 133.496 us, its output step moved from
 16.063 to 16.068 mV and its FD movement from 1.42% to 1.39%, and it took 195 s against 349 s (tt). read_m16
