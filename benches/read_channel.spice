@@ -1,8 +1,8 @@
 * Kersamp read bench body: the channel, its supplies and the pixel model
 * The including deck sets log2m, electrons, reads (1 to 3), packet and calibrate, and includes the
 * phases: sequencer_phases.spice (the sequencer through d_cosim) or replay_phases.spice (bench sources
-* on the sequencer's schedule). A warm-up read at M = 1 comes first, because the first frame after
-* the operating point differs from later ones.
+* on the sequencer's schedule), which drive the near ends (*_o) of the logic lines. A warm-up read
+* at M = 1 comes first, because the first frame after the operating point differs from later ones.
 * Then come the reads at M = 2^log2m, and the one numbered packet carries the packet (0 for none).
 * With calibrate = 1 a bench transfer pulse after the last read moves the packet onto the FD, so
 * the follower's gain can be read.
@@ -33,6 +33,29 @@ Rbias_out vdd ibias 1g
 * row select, 3.3 V driver with 5 ns edges
 Vsel sel_src 0 PWL(0 0 100n 0 105n {vdd})
 Rsel sel_src sel 1k
+
+* each logic line: 1 kohm and 50 fF of wire into its load
+Xbusy busy_o busy logic_wire
+Xdone done_o done logic_wire
+Xrow_rst row_rst_o row_rst logic_wire
+Xrow_tx row_tx_o row_tx logic_wire
+Xclamp_n clamp_n_o clamp_n_l logic_wire
+Xphi_r_n phi_r_n_o phi_r_n_l logic_wire
+Xphi_1 phi_1_o phi_1_l logic_wire
+Xphi_1d phi_1d_o phi_1d_l logic_wire
+Xphi_2 phi_2_o phi_2_l logic_wire
+Xphi_2d phi_2d_o phi_2d_l logic_wire
+Xhold_rst hold_rst_o hold_rst_l logic_wire
+Xhold_sig hold_sig_o hold_sig_l logic_wire
+Xc2_3 c2_3_o c2_3_l logic_wire
+Xc2_2 c2_2_o c2_2_l logic_wire
+Xc2_1 c2_1_o c2_1_l logic_wire
+Xc2_0 c2_0_o c2_0_l logic_wire
+
+.subckt logic_wire in out
+R1 in out 1k
+C1 out 0 50f
+.ends logic_wire
 
 * pixel model: only the transfer of the packet read moves charge, and it ends before the next start
 Vcal cal 0 PWL(0 0 {tcal} 0 {tcal+0.5n} {vddl*calibrate} {tcal+1u} {vddl*calibrate} {tcal+1u+0.5n} 0)

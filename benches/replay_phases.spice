@@ -74,26 +74,3 @@ Vc2_0 c2_0_o 0 PWL(0 0 {tcode} 0 {tcode+ramp} {log2m > 3 ? vddl : 0})
 Vc2_1 c2_1_o 0 PWL(0 0 {tcode} 0 {tcode+ramp} {log2m > 4 ? vddl : 0})
 Vc2_2 c2_2_o 0 PWL(0 0 {tcode} 0 {tcode+ramp} {log2m > 5 ? vddl : 0})
 Vc2_3 c2_3_o 0 PWL(0 0 {tcode} 0 {tcode+ramp} {log2m > 6 ? vddl : 0})
-
-* each logic line: 1 kohm and 50 fF of wire into its load
-Xbusy busy_o busy logic_wire
-Xdone done_o done logic_wire
-Xrow_rst row_rst_o row_rst logic_wire
-Xrow_tx row_tx_o row_tx logic_wire
-Xclamp_n clamp_n_o clamp_n_l logic_wire
-Xphi_r_n phi_r_n_o phi_r_n_l logic_wire
-Xphi_1 phi_1_o phi_1_l logic_wire
-Xphi_1d phi_1d_o phi_1d_l logic_wire
-Xphi_2 phi_2_o phi_2_l logic_wire
-Xphi_2d phi_2d_o phi_2d_l logic_wire
-Xhold_rst hold_rst_o hold_rst_l logic_wire
-Xhold_sig hold_sig_o hold_sig_l logic_wire
-Xc2_3 c2_3_o c2_3_l logic_wire
-Xc2_2 c2_2_o c2_2_l logic_wire
-Xc2_1 c2_1_o c2_1_l logic_wire
-Xc2_0 c2_0_o c2_0_l logic_wire
-
-.subckt logic_wire in out
-R1 in out 1k
-C1 out 0 50f
-.ends logic_wire

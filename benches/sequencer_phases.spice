@@ -81,25 +81,3 @@ Rmark_clamp_n clamp_n_mark 0 1meg
 Rmark_phi_r_n phi_r_n_mark 0 1meg
 .model marker_delay d_buffer(rise_delay=20p fall_delay=20p input_load=1f)
 .model marker dac_bridge(out_low=0 out_high={vddl} out_undef={vddl/2} input_load=1f t_rise=0.5n t_fall=0.5n)
-* each logic line: 1 kohm and 50 fF of wire into its load
-Xbusy busy_o busy logic_wire
-Xdone done_o done logic_wire
-Xrow_rst row_rst_o row_rst logic_wire
-Xrow_tx row_tx_o row_tx logic_wire
-Xclamp_n clamp_n_o clamp_n_l logic_wire
-Xphi_r_n phi_r_n_o phi_r_n_l logic_wire
-Xphi_1 phi_1_o phi_1_l logic_wire
-Xphi_1d phi_1d_o phi_1d_l logic_wire
-Xphi_2 phi_2_o phi_2_l logic_wire
-Xphi_2d phi_2d_o phi_2d_l logic_wire
-Xhold_rst hold_rst_o hold_rst_l logic_wire
-Xhold_sig hold_sig_o hold_sig_l logic_wire
-Xc2_3 c2_3_o c2_3_l logic_wire
-Xc2_2 c2_2_o c2_2_l logic_wire
-Xc2_1 c2_1_o c2_1_l logic_wire
-Xc2_0 c2_0_o c2_0_l logic_wire
-
-.subckt logic_wire in out
-R1 in out 1k
-C1 out 0 50f
-.ends logic_wire

@@ -18,11 +18,12 @@ READ_BODY = ROOT / "benches" / "read_channel.spice"
 CLOCK = 15.625e-9
 VDDL = 1.2
 
-# The wrapper's output vector from bit 15 down, and the node that each bit drives in the read benches
-LINES = {"busy": "busy", "done": "done", "row_rst": "row_rst", "row_tx": "row_tx",
-         "clamp_n": "clamp_n_l", "phi_r_n": "phi_r_n_l", "phi_1": "phi_1_l", "phi_1d": "phi_1d_l",
-         "phi_2": "phi_2_l", "phi_2d": "phi_2d_l", "hold_rst": "hold_rst_l", "hold_sig": "hold_sig_l",
-         "c2_3": "c2_3_l", "c2_2": "c2_2_l", "c2_1": "c2_1_l", "c2_0": "c2_0_l"}
+# The wrapper's output vector from bit 15 down, and the node that each bit drives in the read benches,
+# the near end of its logic wire
+LINES = {"busy": "busy_o", "done": "done_o", "row_rst": "row_rst_o", "row_tx": "row_tx_o",
+         "clamp_n": "clamp_n_o", "phi_r_n": "phi_r_n_o", "phi_1": "phi_1_o", "phi_1d": "phi_1d_o",
+         "phi_2": "phi_2_o", "phi_2d": "phi_2d_o", "hold_rst": "hold_rst_o", "hold_sig": "hold_sig_o",
+         "c2_3": "c2_3_o", "c2_2": "c2_2_o", "c2_1": "c2_1_o", "c2_0": "c2_0_o"}
 
 TOLERANCE = CLOCK / 16
 
