@@ -80,7 +80,8 @@ Cadc_sig vh_sig 0 50f
 .save v(xk.col) v(fd) v(start) v(tx) v(xk.phi_1) v(xk.phi_1d) v(xk.phi_2) v(xk.phi_2d) v(xk.phi_r)
 + v(xk.hold_rst) v(xk.hold_sig) v(vh_rst) v(vh_sig)
 + v(vdd_src) v(vddl_src) v(vref_src) i(vdd) i(vddl) i(vref)
-* reltol 5e-4 keeps the gain within 0.06% of a run at half of it. The solver is ngspice's default here,
+* reltol 5e-4 for the replayed M = 128 read; the sequencer's phases and the offset deck set their own
+* tolerances after this line (design notes, Truncation tolerance of the reads). The solver is ngspice's default here,
 * whose operating point converged on every mismatch sample of the offset bench where KLU's failed on
 * one; the read decks, at the nominal corners, add KLU for its speed.
 .options reltol=5e-4

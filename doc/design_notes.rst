@@ -189,7 +189,8 @@ cycle each left the count within a few percent (short M = 16 reads to 16 us at t
 points). The cause is ngspice itself: in any deck with an XSPICE device it cuts trtol from 7 to 1
 ("Reducing trtol to 1 for xspice 'A' devices" in the log), so the truncation error is held seven times
 tighter than in a plain analog deck. The same short read with ``set xtrtol=7`` took 21,679 iterations
-against 35,842. It was not adopted, because it moved the gains:
+against 35,842. It was not adopted then, because it moved the gains; these trials ran while the sequencer
+still lost clocks, and the reads now run at trtol 7 (Truncation tolerance of the reads, after the clock fix):
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +210,7 @@ against 35,842. It was not adopted, because it moved the gains:
 
 The read's signal is about 0.5 fC a sample on charges of about 0.6 pC that every edge moves, so a
 truncation error that is small against the charges is not small against the signal. The reads keep
-trtol 1. The halving check at trtol 1 passes: reltol 2.5e-4 gave 15.981 against 15.982 at 5e-4 (read_m16
+trtol 1 then. The halving check at trtol 1 passed on that read: reltol 2.5e-4 gave 15.981 against 15.982 at 5e-4 (read_m16
 at tt, 0.01%), and the 2.5e-4 run no longer stops.
 
 **The M = 128 read was slow because of KLU at code 15.** read_m128 ran into its 50 minutes in CI. Its
@@ -328,6 +329,70 @@ minutes, 407 runs of int_core_step at tt (11.0 s in that run), where d0afeb5 too
 of it, short of the half we aimed for. The offset samples are 40% of it and read_m16 and read_m64 39%,
 and the largest run (read_m64 at ff_hot) is 7.8%. On a slow 2-core machine the benches alone would take
 about 100 minutes.
+
+**Truncation tolerance of the reads, after the clock fix.** The trials above that kept the reads at trtol 1
+(the table in Why a read costs twice a bench-driven slot) were run while the sequencer still lost clocks,
+so a setting that moved the steps could also move the schedule. With every slot at 32 clocks we ran them
+again and added the halving check of the plan on the read as it was: trtol 1 at reltol 2.5e-4. ngspice's
+``xtrtol`` option gives a deck with XSPICE devices its trtol of 7 back. Gains of read_m16 and read_m64 (``signoff
+sim`` at one corner, extracted core, schematic drivers, eight runs side by side on an 8-core machine, so the
+CPU seconds are only comparable within a column):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - M = 16, tt
+     - M = 16, ss_cold
+     - M = 64, tt
+     - M = 64, ss_cold
+     - Points, M = 64 at tt
+   * - trtol 1, reltol 5e-4 (as landed)
+     - 15.8776
+     - 15.8670
+     - 15.8337
+     - 15.8930
+     - 127,128
+   * - trtol 1, reltol 2.5e-4
+     -
+     -
+     - 15.9061
+     -
+     - 154,636
+   * - trtol 7, reltol 2.5e-4
+     -
+     - 15.8671
+     - 15.9058
+     - 15.8929
+     - 88,346
+   * - trtol 7, reltol 5e-4
+     - 15.8766
+     - 15.8676
+     - 15.9057
+     - 15.8933
+     - 72,651
+   * - trtol 7, reltol 1e-3 (adopted)
+     - 15.8767
+     - 15.8669
+     - 15.9053
+     - 15.8925
+     - 58,652
+
+The read as it was failed its own halving check at M = 64 and tt: halving reltol moved the gain by 0.45%,
+from 15.834 to 15.906. It also explains why the trapezoidal trial above gave 15.905 there; that figure was
+right and the gear run at trtol 1 was not. Every trtol 7 run agrees with the halved trtol 1 run within 0.01%,
+and halving reltol at trtol 7 moves no gain by more than 0.01%, so the reads now run at xtrtol 7 and reltol
+1e-3 (``benches/sequencer_phases.spice``). They take 46% of the time points: read_m64 at tt 193 s against
+398 s in the same batch. At ff_hot, trtol 7 at 5e-4 gave 15.912 (M = 64) and 15.881 (M = 16), against 16.05
+and 15.97 in the CI run of 7df696e, so the spread of the gains over the corners in that run was mostly this
+error. The dark output moves by a few uV at the output (-0.124 to -0.121 mV at M = 64, tt). What does move is
+the pedestal that injection builds up over a frame, the same in both frames: the hold levels at M = 64 and tt
+sit 1.4 mV lower at reltol 1e-3 than at 2.5e-4 (1.2308 V against 1.2322 V), and no row reads them.
+
+A longer maximum step for the replayed offset samples was tried again (10 ns is needed only with the
+sequencer's d_cosim): at 40 ns, samples 1 to 3 took 14% fewer points and moved by -0.26, -0.46 and -0.99 uV
+at the gate, -1.14 uV for sample 3 against the sequencer bench, and at 20 ns sample 1 stopped with a time
+step too small at 15.5 us. The offset bench keeps 10 ns.
 
 Benches
 -------

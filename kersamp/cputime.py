@@ -16,8 +16,8 @@ COMMAND = re.compile(r"^cpu_s = (\S+)", re.M)
 # Machines here differ by up to 2.7 times in speed, so every budget is a multiple of one run that no
 # other change moves: int_core_step at tt, the extracted core alone. The whole check should take at
 # most 345 of them, which fits a 2-core machine of the slowest speed seen in 100 minutes, and no run
-# more than a tenth of the total. Each entry is (runs CI makes, reference runs a run may take); the
-# entries add up to more than 345, because the reads cannot be made that cheap yet.
+# more than a tenth of the total. Each entry is (runs CI makes, reference runs its longest run may take),
+# so the entries add up to more than the runs take together (the offset samples spread by a tenth).
 REFERENCE = ("int_core_step", "tt")
 TOTAL_BUDGET = 345
 LARGEST_SHARE = 0.10
@@ -32,8 +32,8 @@ BUDGET = {
     "offset": (20, 9.5),
     "phase_driver": (4, 0.2),
     "read_m128": (1, 24.0),
-    "read_m16": (4, 10.0),
-    "read_m64": (4, 34.0),
+    "read_m16": (4, 5.5),
+    "read_m64": (4, 16.0),
     "stability": (4, 2.5),
     "startup": (4, 0.6),
     "swing": (1, 3.5),
