@@ -1,0 +1,150 @@
+"""Drawing primitives shared by the Kersamp layout scripts, on the kit's SG13_dev PCells."""
+
+import os
+import sys
+
+PDK_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[0:0] = [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0),
+    "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+}
+TEXT = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
+VIA = {"cont": 0.16, "via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = None
+
+
+def start(name):
+    """Open the top cell that every primitive below draws into."""
+    global top
+    top = layout.create_cell(name)
+    return top
+
+
+# Drawing primitives
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(layer, x, y):
+    half = VIA[layer] / 2
+    rect(layer, x - half, y - half, x + half, y + half)
+
+
+def hwire(layer, y, x1, x2, width=0.4):
+    rect(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vwire(layer, x, y1, y2, width=0.4):
+    rect(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+def stack(x, y, low, high):
+    """Vias from metal `low` to metal `high` at one point, with a landing pad on every metal between."""
+    for level in range(low, high):
+        square(f"via{level}", x, y)
+        if level > low:
+            rect(f"metal{level}", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+
+
+def label(text, layer, x, y):
+    top.shapes(layout.layer(*TEXT[layer])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+# Devices
+
+def boxes(cell, layer):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+    return [shape.bbox().to_dtype(layout.dbu) for shape in region.each()]
+
+
+class Mos:
+    """A placed SG13_dev PCell with its source/drain strips and gate fingers in absolute um."""
+
+    def __init__(self, kind, w, l, ng, x, y):
+        cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+        strips, gates = boxes(cell, "metal1"), boxes(cell, "gatpoly")
+        self.strips = sorted(x + box.center().x for box in strips)
+        self.gates = sorted((x + box.left, x + box.right) for box in gates)
+        active = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["activ"]))).bbox().to_dtype(layout.dbu)
+        self.x0, self.x1 = x + active.left, x + active.right
+        self.y0, self.y1 = y + active.bottom, y + active.top
+
+
+def strip_to(device, index, y, via=True):
+    """Extend one source/drain strip in metal1 to height y and, unless told otherwise, drop a via to metal2 there."""
+    x = device.strips[index]
+    y_from = device.y1 if y > device.y1 else device.y0
+    rect("metal1", x - 0.08, y_from, x + 0.08, y)
+    rect("metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    if via:
+        square("via1", x, y)
+
+
+def gate_bar(gates, y, contacts):
+    """Poly bar at height y joining the given gate fingers, with poly contacts and metal1 pads at x in contacts."""
+    left = min([gate[0] for gate in gates] + [x - 0.2 for x in contacts])
+    right = max([gate[1] for gate in gates] + [x + 0.2 for x in contacts])
+    rect("gatpoly", left, y - 0.2, right, y + 0.2)
+    for x in contacts:
+        square("cont", x, y)
+        rect("metal1", x - 0.13, y - 0.2, x + 0.13, y + 0.2)
+
+
+def extend_gates(gates, y_from, y_to):
+    for x1, x2 in gates:
+        rect("gatpoly", x1, y_from, x2, y_to)
+
+
+def ring(x1, y1, x2, y2, kind, width=0.5):
+    """Substrate (ptap) or well (ntap) guard ring of active, contacts and metal1, outer edge on the given box."""
+    sides = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2), (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]
+    for side in sides:
+        rect("activ", *side)
+        rect("metal1", *side)
+        if kind == "ptap":
+            rect("psd", side[0] - 0.1, side[1] - 0.1, side[2] + 0.1, side[3] + 0.1)
+    pitch = 0.36
+    for xa, ya, xb, yb in sides:
+        horizontal = xb - xa > yb - ya
+        length = (xb - xa) if horizontal else (yb - ya)
+        count = int((length - 0.6) / pitch)
+        start = (length - (count - 1) * pitch) / 2
+        for index in range(count):
+            if horizontal:
+                square("cont", xa + start + index * pitch, (ya + yb) / 2)
+            else:
+                square("cont", (xa + xb) / 2, ya + start + index * pitch)
+    if kind == "ntap":
+        rect("nwell", x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5)
+    inset = width + 0.3
+    rect("tgo", x1 + inset, y1 + inset, x2 - inset, y2 - inset)
+    if kind == "ntap":
+        rect("psd", x1 + inset, y1 + inset, x2 - inset, y2 - inset)
+
+
+def write(gds, png, width=900, height=800):
+    """Write the GDS and a small picture of it for the documents."""
+    import klayout.lay as lay
+
+    os.makedirs(os.path.dirname(gds), exist_ok=True)
+    layout.write(gds)
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    view.save_image(png, width, height)
