@@ -2,6 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kersamp.toml
+DRAWN := int_core preamp hold
 
 .PHONY: all read check test signoff pending cputime noise-table datasheet crossings clean layout extracted
 
@@ -18,9 +19,9 @@ test:
 
 # What CI runs. The CPU table is printed whatever the verdict and gates nothing.
 check: cosim extracted test
-	@status=0; $(SIGNOFF) run signoff/int_core.toml || status=$$?; \
+	@status=0; for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml || status=$$?; done; \
 	$(SIGNOFF) run $(CONFIG) || status=$$?; \
-	$(PYTHON) -m kersamp.cputime --run build/signoff/kersamp build/signoff/int_core || echo "CPU table incomplete"; \
+	$(PYTHON) -m kersamp.cputime --run build/signoff/kersamp $(DRAWN:%=build/signoff/%) || echo "CPU table incomplete"; \
 	exit $$status
 
 pending:
@@ -29,7 +30,7 @@ pending:
 
 # CPU time of every bench run of the last signoff run; rewrites doc/cpu_time.rst
 cputime:
-	$(PYTHON) -m kersamp.cputime --run build/signoff/kersamp build/signoff/int_core --out doc/cpu_time.rst
+	$(PYTHON) -m kersamp.cputime --run build/signoff/kersamp $(DRAWN:%=build/signoff/%) --out doc/cpu_time.rst
 
 # Read noise by device group at every corner, on the schematic, whose device names the groups use; rewrites doc/noise_groups.rst
 NOISE_GROUPS := build/signoff/kersamp.sim.noise_groups/spec/noise_groups
@@ -52,14 +53,18 @@ crossings: cosim extracted
 	-$(SIGNOFF) run crossings/crossings.toml -j 3
 	$(PYTHON) -m kersamp.crossings --out doc/crossings.rst
 
-# int_core layout: build/layout/int_core.gds and doc/int_core_layout.png, with the kit's PCells
+# Drawn blocks: build/layout/CELL.gds and doc/CELL_layout.png, with the kit's PCells
 layout:
-	"$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module}" layout/int_core.py
+	@for cell in $(DRAWN); do \
+	    "$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module}" layout/$$cell.py || exit 1; \
+	done
 
-# int_core extracted by signoff, then its fingers merged for the channel's reads
+# Each drawn block extracted by signoff, then its fingers merged for the channel's benches
 extracted: layout
-	$(SIGNOFF) extract signoff/int_core.toml int_core
-	$(PYTHON) -m kersamp.merge_fingers build/extracted/int_core.spice --out build/extracted/int_core_merged.spice
+	@for cell in $(DRAWN); do \
+	    $(SIGNOFF) extract signoff/$$cell.toml $$cell && \
+	    $(PYTHON) -m kersamp.merge_fingers build/extracted/$$cell.spice --out build/extracted/$${cell}_merged.spice || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -55,6 +55,9 @@ option gmin=1e-20
 set sqrnoise
 set filetype=binary
 
+* the preamp's input devices on vref and inn, by their schematic names; the extraction names them otherwise
+set pre_plus = xpre.xota.xm1
+set pre_minus = xpre.xota.xm2
 op
 let gm_sf = @n.xpix.xm_sf.nsg13_hv_nmos[gm]
 let gmb_sf = @n.xpix.xm_sf.nsg13_hv_nmos[gmb]
@@ -63,8 +66,8 @@ let cgs_sf = @n.xpix.xm_sf.nsg13_hv_nmos[cgs] + @n.xpix.xm_sf.nsg13_hv_nmos[cgso
 let id_sf = @n.xpix.xm_sf.nsg13_hv_nmos[ids]
 let gm_cs = @n.xload.xm_out_b.nsg13_hv_nmos[gm]
 let id_cs = @n.xload.xm_out_b.nsg13_hv_nmos[ids]
-let gm_pre = @n.xpre.xota.xm1.nsg13_hv_nmos[gm]
-let cgg_pre = @n.xpre.xota.xm2.nsg13_hv_nmos[cgg] + @n.xpre.xota.xm2.nsg13_hv_nmos[cgsol] + @n.xpre.xota.xm2.nsg13_hv_nmos[cgdol]
+let gm_pre = @n.{$pre_plus}.nsg13_hv_nmos[gm]
+let cgg_pre = @n.{$pre_minus}.nsg13_hv_nmos[cgg] + @n.{$pre_minus}.nsg13_hv_nmos[cgsol] + @n.{$pre_minus}.nsg13_hv_nmos[cgdol]
 echo "gm_sf = $&gm_sf"
 echo "gmb_sf = $&gmb_sf"
 echo "cgs_sf = $&cgs_sf"

@@ -1,6 +1,6 @@
 Kersamp OTA loop gain in every feedback phase
-* python3 -m kersamp.stability_bench writes the corner and the cells, with int_core's probed copy
-* int_core_probed, into the run folder and runs this deck there. To run it by hand at tt on the schematics:
+* python3 -m kersamp.stability_bench writes the corner and the cells, with the probed copies preamp_probed
+* and int_core_probed, into the run folder and runs this deck there. To run it by hand at tt on the schematics:
 *   python3 -m kersamp.stability_bench --write build/stability
 *   cd build/stability && ngspice ../../benches/stability.sp
 .include stability_corner.spice
@@ -65,16 +65,14 @@ Vcol col_s 0 {vdd-1.7}
 Rcol col_s col 8k
 Ccol col 0 2p
 
-* The preamp's loop is broken at its OTA's output, between the OTA and the network of the same cell.
-* The integrator's loop is broken inside int_core at the gate of the OTA's inverting input, a purely
-* capacitive point: int_core_probed keeps the network on vg and puts the input device's gates on vg_ota.
-* C1 hangs on the preamp output as in the channel.
+* Both loops are broken inside their cell at the gate of the OTA's inverting input, a purely capacitive
+* point. preamp_probed keeps the network on inn and puts the input device's gates on inn_ota, and
+* int_core_probed does the same with vg and vg_ota. C1 hangs on the preamp output as in the channel.
 
 * preamp
-Xpre_ota vref inn pre_ota ib_pre vdd 0 preamp_ota
-Vprobe_pre pre_ota pre dc 0 ac 0
-Iinj_pre 0 pre_ota dc 0 ac 0
-Xpre_net col inn pre clamp clamp_b vdd 0 preamp_network
+Xpre col pre vref clamp clamp_b ib_pre vdd 0 inn inn_ota preamp_probed
+Vprobe_pre inn inn_ota dc 0 ac 0
+Iinj_pre 0 inn dc 0 ac 0
 Cw_pre pre 0 30f $ channel wire, preamp to int_core
 
 * integrator
@@ -100,14 +98,15 @@ Rdc_hr vh_rst vref 1e9 noisy=0
 Rdc_hs vh_sig vref 1e9 noisy=0
 
 * Starting points for the operating point. Without them every run falls back to gmin stepping,
-* which makes the run about ten times longer. vg_ota must get none of its own, because with one the
-* operating point of the extracted core failed in the preamp's transfer phase at tt.
-.nodeset v(pre)=1.2 v(pre_ota)=1.2 v(inn)=1.2 v(out)=1.2 v(vg)=1.2 v(ib_pre)=0.78 v(ib_int)=0.78
-.nodeset v(xpre_ota.tail)=0.4 v(xpre_ota.x1)=0.76 v(xpre_ota.x2)=0.76 v(xpre_ota.x16)=0.76 v(xpre_ota.vcn)=1.69
-.nodeset v(xpre_ota.vcp)={vdd-1.1} v(xpre_ota.m1)={vdd-0.88} v(xpre_ota.y1)={vdd-0.28} v(xpre_ota.y2)={vdd-0.28}
-.nodeset v(xpre_ota.y12)={vdd-0.28} v(xpre_ota.y14)={vdd-0.28}
-* Starting points of the integrator OTA's inner nets. The schematic and the extracted core name them
-* differently (xota.tail, xota_tail), so int_core_probed sets each net NET itself from int_NET.
+* which makes the run about ten times longer. The OTA sides of the probes (vg_ota, inn_ota) get none.
+* With one on vg_ota the operating point of the extracted core failed in the preamp's transfer phase at tt.
+.nodeset v(pre)=1.2 v(inn)=1.2 v(out)=1.2 v(vg)=1.2 v(ib_pre)=0.78 v(ib_int)=0.78
+* Starting points of the OTAs' inner nets. The schematics and the extractions name them differently
+* (xota.tail, xota_tail), so preamp_probed sets each net NET itself from pre_NET, and int_core_probed
+* from int_NET.
+.param pre_tail=0.4 pre_x1=0.76 pre_x2=0.76 pre_x16=0.76 pre_vcn=1.69
+.param pre_vcp={vdd-1.1} pre_m1={vdd-0.88} pre_y1={vdd-0.28} pre_y2={vdd-0.28}
+.param pre_y12={vdd-0.28} pre_y14={vdd-0.28}
 .param int_tail=0.41 int_x1=0.7 int_x2=0.7 int_x16=0.7 int_vcn=1.57
 .param int_vcp={vdd-1.08} int_m1={vdd-0.72} int_y1={vdd-0.29} int_y2={vdd-0.29}
 .param int_y12={vdd-0.28} int_y14={vdd-0.28}
@@ -177,8 +176,8 @@ foreach phase clamp clamp_c1 sampling transfer
   alter iinj_pre acmag = 0
 
   * Tian: voltage and current loop gains, then their combination
-  * The probe's positive side is the OTA output, where the loop returns; the network side is driven.
-  let tv = -{$first}.v(pre_ota)/{$first}.v(pre)
+  * The probe's positive side is inn, where the loop returns, and the OTA's gate side is driven.
+  let tv = -{$first}.v(inn)/{$first}.v(inn_ota)
   let forward = i(vprobe_pre)
   let ti = (1 - forward)/forward
   let loop = (tv*ti - 1)/(tv + ti + 2)

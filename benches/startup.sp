@@ -48,9 +48,9 @@ let ib_col = v(xk.ib_col)
 let ib_pre = v(xk.ib_pre)
 let ib_int = v(xk.ib_int)
 let pgate = v(xk.xbias.pgate)
-let pre_vcn = v(xk.xpre.xota.vcn)
-let pre_vcp = v(xk.xpre.xota.vcp)
-* int_core is extracted and flat: its OTA's nets are xota_vcn and xota_vcp
+* the preamp and int_core are extracted and flat: their OTAs' nets are xota_vcn and xota_vcp
+let pre_vcn = v(xk.xpre.xota_vcn)
+let pre_vcp = v(xk.xpre.xota_vcp)
 let int_vcn = v(xk.xint.xota_vcn)
 let int_vcp = v(xk.xint.xota_vcp)
 let pre = v(xk.pre)

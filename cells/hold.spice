@@ -12,11 +12,6 @@ Xs_sig out vh_sig hold_sig hold_sig_b vdd vss hold_tg
 XC_sig_a vh_sig vss cap_cmim w=18.2u l=18.2u $ matched to C_rst_a
 XC_sig_b vh_sig vss cap_cmim w=18.2u l=18.2u $ matched to C_rst_b
 
-* wiring
-Cw_rst vh_rst vss 15f $ estimated wire
-Cw_sig vh_sig vss 15f $ estimated wire
-Cw_out out vss 10f $ estimated wire
-
 .ends hold
 
 .subckt hold_tg a b en en_b vdd vss

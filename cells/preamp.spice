@@ -36,11 +36,6 @@ XM17 x16 vcn tail vss sg13_hv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u p
 
 * output load
 XCc out vss cap_cmim w=18.2u l=18.2u $ one 0.5 pF unit, brings the GBW with C1 to 16 to 20 MHz
-
-* wiring
-Cw_out out vss 10f $ estimated wire
-Cw_vcn vcn vss 5f $ estimated wire
-Cw_vcp vcp vss 5f $ estimated wire
 .ends preamp_ota
 
 .subckt preamp col pre vref clamp clamp_b ib vdd vss
@@ -50,16 +45,12 @@ Xnet col inn pre clamp clamp_b vdd vss preamp_network
 
 .subckt preamp_network col inn pre clamp clamp_b vdd vss
 
-* gain of two
-XCin1 col inn cap_cmim w=18.2u l=18.2u $ 0.5 pF unit
-XCin2 col inn cap_cmim w=18.2u l=18.2u $ 0.5 pF unit
-XCf pre inn cap_cmim w=18.2u l=18.2u $ 0.5 pF unit
+* gain of two, top plates on inn
+XCin1 inn col cap_cmim w=18.2u l=18.2u $ 0.5 pF unit
+XCin2 inn col cap_cmim w=18.2u l=18.2u $ 0.5 pF unit
+XCf inn pre cap_cmim w=18.2u l=18.2u $ 0.5 pF unit
 
 * clamp
 XMcn inn clamp pre vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small for little charge at release, a few kohm is enough
 XMcp inn clamp_b pre vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small for little charge at release
-
-* wiring
-Cw_inn inn vss 10f $ estimated wire
-Cw_pre pre vss 20f $ estimated wire
 .ends preamp_network

@@ -538,6 +538,60 @@ unit patched only the schematic, which the channel no longer simulates. It now l
 and the layout script together, as a designer who forgot it would, and the fault check rebuilds the layout
 and the extraction in its copy (``make layout extracted``).
 
+Layout of the preamp and the hold
+--------------------------------
+
+The preamp and the hold are drawn by ``layout/preamp.py`` and ``layout/hold.py`` with the same primitives as
+int_core (``layout/draw.py``), and each is checked in its own configuration (``signoff/preamp.toml``,
+``signoff/hold.toml``) with DRC, LVS, the extraction and one row on the block alone at every corner. The
+channel simulates both extractions with the fingers merged, as it does int_core's, and the estimated wire
+capacitors are gone from both schematics.
+
+In the preamp, Cin1, Cf and Cin2 sit in one row centred on Cf inside a ring of 12 dummy units, with their
+top plates on inn. The OTA sits above the array: the input pair and the NMOS cascodes are interdigitated
+ABBA, and the PMOS mirror and cascodes share one ABBA grid. The clamp switch sits next to the inn bus with
+its gate lines running away from it. The cell is 131 by 124 um (16,217 um2). The extraction puts 38.8 fF
+on inn (29.4 fF of it to vss) and 36.4 fF on pre, against the 10 fF and 20 fF the schematic had assumed
+inside the cell.
+
+In the hold, the four units form a 2 by 2 block, reset and signal on the diagonals, inside a ring of 12
+dummies, with their bottom plates on one vss mesh. The signal gate is a mirror image of the reset gate,
+and out runs between the two held nodes. The cell is 109 by 105 um (11,520 um2), and the extraction puts
+25.8 fF on vh_rst, 25.6 fF on vh_sig and 0.18 fF between them.
+
+.. image:: preamp_layout.png
+   :width: 450
+
+.. image:: hold_layout.png
+   :width: 450
+
+**inn five times its estimate.** The first cut took inn down the array in three channels, one for each top
+plate, to a 52 um bus between two vss lines, and the extraction gave inn 52.7 fF. The three top plates are
+now joined by a TopMetal1 strap along their top edge, and inn leaves the array on one track to a 14 um bus,
+which brought it to 38.8 fF. Most of what is left is the top plates' coupling to the dummies around them.
+That 39 fF on a 1.5 pF node lowers the feedback factor by about 2.5%. With the preamp's loop gain of about
+60 dB the static gain error moves by a few thousandths of a percent, and the loop's bandwidth falls by the
+same 2.5%.
+
+**The held nodes coupled to each other.** With reset and signal units interleaved at int_core's pitch, the
+extraction found 2.6 fF between vh_rst and vh_sig, mostly between top plates one above the other. vh_sig
+moves from the last read's level to the new one at the signal hold while vh_rst is already held, so after a
+bright read a dark read would carry about 3.4 mV on vh_rst, some 250 uV at the gate, which the block's row
+does not see because its bench starts both nodes at the same level. TopMetal1 vss shields between the rows
+and down the inner channels, crossings on Metal5 over vss patches, and out drawn between the two held nodes
+brought the coupling to 0.18 fF, at most about 17 uV at the gate, for a fifth more area.
+
+**The stability bench broke the preamp's loop between two subcircuits.** With the preamp extracted flat there
+is no preamp_ota or preamp_network to break between. The bench now breaks both loops the same way, at the
+gate of the OTA's inverting-input device: it rewrites preamp and int_core into preamp_probed and
+int_core_probed, which take the network side (inn, vg) and the gate side (inn_ota, vg_ota) as separate
+ports, both on the hierarchical schematic and on the flat extraction, where the fingers gated by the net are
+checked against the schematic's input device. On the schematic at tt the new break gave the same margins
+as the old one in the clamp and transfer phases (within 0.01 degrees) and up to 0.23 degrees more in the
+two phases where C1 ties pre to vref. vref is also the OTA's non-inverting input, through its 100 ohm
+source, so the old break at the output counted that second loop and the new one does not; with a stiff
+vref the two agree exactly. The model bench finds the preamp's input devices by their gate nets in the same way.
+
 Noise model
 -----------
 

@@ -24,6 +24,7 @@ LARGEST_SHARE = 0.10
 BUDGET = {
     "c2_steps": (4, 8.0),
     "flow": (1, 13.0),
+    "hold_match": (4, 0.2),
     "int_core_step": (4, 1.2),
     "logic": (1, 1.0),
     "model": (4, 0.8),
@@ -31,6 +32,7 @@ BUDGET = {
     "noise": (4, 0.5),
     "offset": (20, 9.5),
     "phase_driver": (4, 0.2),
+    "preamp_step": (4, 0.2),
     "read_m128": (1, 24.0),
     "read_m16": (4, 5.5),
     "read_m64": (4, 16.0),

@@ -32,7 +32,8 @@ SLOPE_TOLERANCE = 0.25
 GNSF_TOLERANCE = 0.1
 
 COLUMN_SOURCE = ("xload.*", "xbias.*")
-PREAMP_OTA = ("xpre.xota.*",)
+# every MOS of the preamp: the extraction keeps no OTA instance, and the clamp switch is off while it samples
+PREAMP_OTA = ("xpre.*",)
 INTEGRATOR = ("xint.*",)
 UNIT_SIZE = ("18.2u", "18.2u")
 
@@ -247,6 +248,19 @@ def integrator_input(netlist_text):
     return "xint." + on_gate[0]
 
 
+def preamp_inputs(netlist_text):
+    """Instance paths of the preamp OTA's input devices, the one gated by vref and the one gated by inn."""
+    cells = subcircuits(netlist_text)
+    devices = [(path, nodes) for kind, path, nodes, _ in flatten(cells, "preamp") if kind == "mos"]
+    found = []
+    for net in ("vref", "inn"):
+        on_gate = [path for path, nodes in devices if nodes[1] == net]
+        if len(on_gate) != 1:
+            raise BenchError(f"{len(on_gate)} devices of preamp have their gate on {net}, expected 1")
+        found.append("xpre." + on_gate[0])
+    return found
+
+
 # Block simulations
 
 def parameters(env):
@@ -255,7 +269,9 @@ def parameters(env):
     kt = cms_model.BOLTZMANN * (env["SIGNOFF_TEMP"] + 273.15)
     netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
 
-    sampling = noise_bench.run_ngspice(noise_bench.fill_deck(SAMPLING_DECK, env), "model_sampling", workdir)
+    plus, minus = preamp_inputs(netlist_text)
+    sampling_text = noise_bench.fill_deck(SAMPLING_DECK, env, variables={"pre_plus": plus, "pre_minus": minus})
+    sampling = noise_bench.run_ngspice(sampling_text, "model_sampling", workdir)
 
     def need(name, values, deck):
         return noise_bench.need(values, name, deck)

@@ -1,4 +1,4 @@
-"""Loop gain of both OTAs (benches/stability.sp) on the integrator core as the channel simulates it."""
+"""Loop gain of both OTAs (benches/stability.sp) on the preamp and integrator core as the channel simulates them."""
 
 import argparse
 import math
@@ -8,24 +8,36 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 from kersamp import cpu
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "stability.sp"
-SCHEMATIC = ROOT / "cells" / "int_core.spice"
+SCHEMATICS = {cell: ROOT / "cells" / f"{cell}.spice" for cell in ("preamp", "int_core")}
 HAND_CELLS = [ROOT / "cells" / f"{cell}.spice" for cell in ("preamp", "int_core", "hold")]
 
-CORE = "int_core"
-PROBED = "int_core_probed"
-OTA = "integrator_ota"
-NETWORK_SIDE = "vg"
-OTA_SIDE = "vg_ota"
 
-# The deck can't set starting points on these nets of the OTA itself, because the schematic names them
-# xota.NET and the extracted core xota_NET, and a .nodeset on a missing net with a {vdd-...} value stops
-# ngspice. The probed core sets each from the deck's parameter int_NET.
+class Loop(NamedTuple):
+    """Where a cell's loop is broken: the gate of its OTA's inverting input moves from network_side to ota_side."""
+    cell: str
+    ota: str
+    network_side: str
+    ota_side: str
+    probed: str
+    start: dict
+
+
+# The deck can't set starting points on these nets of an OTA itself, because the schematic names them
+# xota.NET and the extraction xota_NET, and a .nodeset on a missing net with a {vdd-...} value stops
+# ngspice. The probed cell sets each from the deck's parameter pre_NET or int_NET.
 OTA_START = ("tail", "x1", "x2", "x16", "vcn", "vcp", "m1", "y1", "y2", "y12", "y14")
+
+PREAMP = Loop("preamp", "preamp_ota", "inn", "inn_ota", "preamp_probed",
+              {net: f"pre_{net}" for net in OTA_START})
+INTEGRATOR = Loop("int_core", "integrator_ota", "vg", "vg_ota", "int_core_probed",
+                  {net: f"int_{net}" for net in OTA_START})
+LOOPS = (PREAMP, INTEGRATOR)
 
 CORNER_FILE = "stability_corner.spice"
 CELLS_FILE = "stability_cells.spice"
@@ -174,24 +186,24 @@ def fingers_and_width(parameters):
 
 # The schematic's input device
 
-def input_device(schematic_text):
-    """The OTA's instance name, and fingers, total width, length and model of its devices gated by vg."""
+def input_device(schematic_text, loop):
+    """The OTA's instance name, and fingers, total width, length and model of its devices gated by the network side."""
     cells = subcircuits(schematic_text)
-    for name in (CORE, OTA):
+    for name in (loop.cell, loop.ota):
         if name not in cells:
             raise ProbeError(f"the schematic has no subcircuit {name}")
-    otas = [parts for parts in map(element, cells[CORE][1]) if parts and parts[2] == OTA]
+    otas = [parts for parts in map(element, cells[loop.cell][1]) if parts and parts[2] == loop.ota]
     if len(otas) != 1:
-        raise ProbeError(f"the schematic's {CORE} holds {len(otas)} instances of {OTA}, not one")
+        raise ProbeError(f"the schematic's {loop.cell} holds {len(otas)} instances of {loop.ota}, not one")
     nodes = otas[0][1]
-    ota_ports = cells[OTA][0]
-    if nodes.count(NETWORK_SIDE) != 1 or len(nodes) != len(ota_ports):
-        raise ProbeError(f"the schematic's {OTA} instance does not take {NETWORK_SIDE} on exactly one port")
-    port = ota_ports[nodes.index(NETWORK_SIDE)]
+    ota_ports = cells[loop.ota][0]
+    if nodes.count(loop.network_side) != 1 or len(nodes) != len(ota_ports):
+        raise ProbeError(f"the schematic's {loop.ota} instance does not take {loop.network_side} on exactly one port")
+    port = ota_ports[nodes.index(loop.network_side)]
 
-    devices = [parts for parts in map(element, cells[OTA][1]) if parts and is_mos(parts) and parts[1][1] == port]
+    devices = [parts for parts in map(element, cells[loop.ota][1]) if parts and is_mos(parts) and parts[1][1] == port]
     if not devices:
-        raise ProbeError(f"no device of the schematic's {OTA} has its gate on {port}")
+        raise ProbeError(f"no device of the schematic's {loop.ota} has its gate on {port}")
     fingers = 0
     width = 0.0
     lengths = set()
@@ -210,99 +222,102 @@ def input_device(schematic_text):
             "model": models.pop()}
 
 
-# The probed core
+# The probed cell
 
-def check_fingers(found, expected):
-    """Every MOS on vg must be made of fingers of the input device, and together they must be all of it.
+def check_fingers(found, expected, loop):
+    """Every MOS on the network side must be made of fingers of the input device, and together they must be all of it.
 
     Magic's extraction gives each finger a device of its own, a merged extraction one device with ng fingers.
     """
+    net = loop.network_side
     finger = expected["width"] / expected["fingers"]
     listing = ", ".join(f"{name} (w={parameters.get('w')}, ng={parameters.get('ng', '1')}, "
                         f"l={parameters.get('l')}, {model})" for name, _, model, parameters in found)
     if not found:
-        raise ProbeError(f"no MOS of {CORE} has its gate on {NETWORK_SIDE}")
+        raise ProbeError(f"no MOS of {loop.cell} has its gate on {net}")
     fingers = 0
     width = 0.0
     for name, _, model, parameters in found:
         if "w" not in parameters or "l" not in parameters:
-            raise ProbeError(f"{name} on {NETWORK_SIDE} has no w or l")
+            raise ProbeError(f"{name} on {net} has no w or l")
         count, total = fingers_and_width(parameters)
         length = spice_number(parameters["l"])
         fits = count >= 1 and model == expected["model"] \
             and math.isclose(length, expected["length"], rel_tol=SIZE_TOLERANCE) \
             and math.isclose(total / count, finger, rel_tol=SIZE_TOLERANCE)
         if not fits:
-            raise ProbeError(f"{name} on {NETWORK_SIDE} is not made of fingers of the input device "
+            raise ProbeError(f"{name} on {net} is not made of fingers of the input device "
                              f"(w={finger * 1e6:.4g}u each, l={expected['length'] * 1e6:.4g}u, "
                              f"{expected['model']}): {listing}")
         fingers += count
         width += total
     if fingers != expected["fingers"] or not math.isclose(width, expected["width"], rel_tol=SIZE_TOLERANCE):
-        raise ProbeError(f"the devices on {NETWORK_SIDE} have {fingers} fingers, {width * 1e6:.4g}u in all, "
+        raise ProbeError(f"the devices on {net} have {fingers} fingers, {width * 1e6:.4g}u in all, "
                          f"not the input device's {expected['fingers']}, {expected['width'] * 1e6:.4g}u: {listing}")
 
 
-def probe_core(netlist_text, schematic_text):
-    """int_core_probed: int_core with the OTA's input gate on its own port, vg_ota, and vg a port too."""
+def probe_cell(netlist_text, schematic_text, loop):
+    """The probed copy of loop.cell: the OTA's input gate on a port of its own, ota_side, and network_side a port."""
     cells = subcircuits(netlist_text)
-    if CORE not in cells:
-        raise ProbeError(f"the netlist has no subcircuit {CORE}")
-    ports, body = cells[CORE]
-    for net in (NETWORK_SIDE, OTA_SIDE):
+    if loop.cell not in cells:
+        raise ProbeError(f"the netlist has no subcircuit {loop.cell}")
+    ports, body = cells[loop.cell]
+    for net in (loop.network_side, loop.ota_side):
         if net in ports:
-            raise ProbeError(f"{CORE} already has a port {net}")
+            raise ProbeError(f"{loop.cell} already has a port {net}")
     words = [word for line in body for word in line.lower().split()[1:] if "=" not in word]
-    if OTA_SIDE in words:
-        raise ProbeError(f"{CORE} already has a net {OTA_SIDE}")
-    if NETWORK_SIDE not in words:
-        raise ProbeError(f"no device of {CORE} connects to {NETWORK_SIDE}")
+    if loop.ota_side in words:
+        raise ProbeError(f"{loop.cell} already has a net {loop.ota_side}")
+    if loop.network_side not in words:
+        raise ProbeError(f"no device of {loop.cell} connects to {loop.network_side}")
     parsed = [element(line) for line in body]
 
-    otas = [index for index, parts in enumerate(parsed) if parts and parts[2] == OTA]
-    gates = [index for index, parts in enumerate(parsed) if parts and is_mos(parts) and parts[1][1] == NETWORK_SIDE]
+    otas = [index for index, parts in enumerate(parsed) if parts and parts[2] == loop.ota]
+    gates = [index for index, parts in enumerate(parsed)
+             if parts and is_mos(parts) and parts[1][1] == loop.network_side]
     lines = list(body)
     if otas:
-        # schematic: the OTA instance's node on vg moves
+        # schematic: the OTA instance's node on the network side moves
         if len(otas) != 1:
-            raise ProbeError(f"{CORE} holds {len(otas)} instances of {OTA}, not one")
+            raise ProbeError(f"{loop.cell} holds {len(otas)} instances of {loop.ota}, not one")
         if gates:
-            raise ProbeError(f"{CORE} has devices besides {OTA} with their gate on {NETWORK_SIDE}")
-        if OTA not in cells:
-            raise ProbeError(f"the netlist has {CORE} but not {OTA}")
+            raise ProbeError(f"{loop.cell} has devices besides {loop.ota} with their gate on {loop.network_side}")
+        if loop.ota not in cells:
+            raise ProbeError(f"the netlist has {loop.cell} but not {loop.ota}")
         index = otas[0]
         nodes = parsed[index][1]
-        if nodes.count(NETWORK_SIDE) != 1:
-            raise ProbeError(f"the {OTA} instance does not take {NETWORK_SIDE} on exactly one port")
-        lines[index] = replace_node(body[index], nodes.index(NETWORK_SIDE), OTA_SIDE)
-        ota_nets = {word for line in cells[OTA][1] for word in line.lower().split()[1:] if "=" not in word}
-        start = {net: f"{parsed[index][0]}.{net}" for net in OTA_START if net in ota_nets}
+        if nodes.count(loop.network_side) != 1:
+            raise ProbeError(f"the {loop.ota} instance does not take {loop.network_side} on exactly one port")
+        lines[index] = replace_node(body[index], nodes.index(loop.network_side), loop.ota_side)
+        ota_nets = {word for line in cells[loop.ota][1] for word in line.lower().split()[1:] if "=" not in word}
+        start = {net: f"{parsed[index][0]}.{net}" for net in loop.start if net in ota_nets}
     else:
-        # extracted: the gate of every finger on vg moves
-        expected = input_device(schematic_text)
-        check_fingers([parsed[index] for index in gates], expected)
+        # extracted: the gate of every finger on the network side moves
+        expected = input_device(schematic_text, loop)
+        check_fingers([parsed[index] for index in gates], expected, loop)
         for index in gates:
-            lines[index] = replace_node(body[index], 1, OTA_SIDE)
-        flat_names = {net: f"{expected['instance']}_{net}" for net in OTA_START}
+            lines[index] = replace_node(body[index], 1, loop.ota_side)
+        flat_names = {net: f"{expected['instance']}_{net}" for net in loop.start}
         start = {net: name for net, name in flat_names.items() if name in words}
-    missing = [net for net in OTA_START if net not in start]
+    missing = [net for net in loop.start if net not in start]
     if missing:
-        raise ProbeError(f"the OTA in {CORE} has no net {', '.join(missing)}")
+        raise ProbeError(f"the OTA in {loop.cell} has no net {', '.join(missing)}")
 
-    header = f".subckt {PROBED} {' '.join(ports)} {NETWORK_SIDE} {OTA_SIDE}"
-    nodeset = ".nodeset " + " ".join(f"v({name})={{int_{net}}}" for net, name in start.items())
-    return "\n".join([header, *lines, nodeset, f".ends {PROBED}", ""])
+    header = f".subckt {loop.probed} {' '.join(ports)} {loop.network_side} {loop.ota_side}"
+    nodeset = ".nodeset " + " ".join(f"v({name})={{{loop.start[net]}}}" for net, name in start.items())
+    return "\n".join([header, *lines, nodeset, f".ends {loop.probed}", ""])
 
 
 # Runs
 
-def write_inputs(folder, corner_text, includes, netlist_text, schematic_text):
-    """The corner and the cells that the deck includes."""
+def write_inputs(folder, corner_text, includes, netlist_text, schematic_texts):
+    """The corner and the cells that the deck includes. schematic_texts gives each probed cell's schematic."""
     folder = Path(folder)
-    probed = probe_core(netlist_text, schematic_text)
+    probed = [probe_cell(netlist_text, schematic_texts[loop.cell], loop) for loop in LOOPS]
     (folder / CORNER_FILE).write_text(corner_text)
     cells = [f".include {path}" for path in includes]
-    (folder / CELLS_FILE).write_text("\n".join(["* the channel's cells, then the probed core", *cells, "", probed]))
+    (folder / CELLS_FILE).write_text("\n".join(["* the channel's cells, then the probed preamp and core", *cells, "",
+                                                *probed]))
 
 
 def figures(text):
@@ -339,17 +354,21 @@ def run_deck(folder):
     return figures(result.stdout)
 
 
+def schematic_texts():
+    return {cell: path.read_text() for cell, path in SCHEMATICS.items()}
+
+
 def signoff_run(environ):
     missing = [name for name in ENVIRONMENT if not environ.get(name)]
     if missing:
         raise ProbeError(f"missing environment: {', '.join(missing)}")
     header, netlist = Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist, SCHEMATIC, DECK):
+    for path in (header, netlist, *SCHEMATICS.values(), DECK):
         if not path.is_file():
             raise ProbeError(f"no file {path}")
     folder = Path(environ["SIGNOFF_DIR"])
     corner = f"* {environ['SIGNOFF_CORNER']}\n.include {header}\n"
-    write_inputs(folder, corner, [netlist], netlist.read_text(), SCHEMATIC.read_text())
+    write_inputs(folder, corner, [netlist], netlist.read_text(), schematic_texts())
     shutil.copyfile(DECK, folder / RUN_DECK)
     return run_deck(folder)
 
@@ -363,7 +382,7 @@ def hand_inputs(folder, environ):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     source = "\n".join(path.read_text() for path in HAND_CELLS)
-    write_inputs(folder, HAND_HEADER.format(models=kit / "models"), HAND_CELLS, source, SCHEMATIC.read_text())
+    write_inputs(folder, HAND_HEADER.format(models=kit / "models"), HAND_CELLS, source, schematic_texts())
 
     # a run by hand has no signoff to load the kit's PSP
     osdi = [f"osdi {kit / 'osdi' / name}" for name in HAND_OSDI]

@@ -148,3 +148,32 @@ def write(gds, png, width=900, height=800):
     view.set_config("grid-visible", "false")
     view.zoom_fit()
     view.save_image(png, width, height)
+
+
+# Capacitor units
+
+CMIM_UNIT = 18.2
+cmim = None
+
+
+def cmim_cell():
+    """The 0.5 pF cap_cmim PCell, made once for the whole layout."""
+    global cmim
+    if cmim is None:
+        cmim = layout.create_cell("cmim", "SG13_dev", {"w": f"{CMIM_UNIT}u", "l": f"{CMIM_UNIT}u"})
+    return cmim
+
+
+def cmim_unit(x, y):
+    """One 0.5 pF cap_cmim unit with its top-plate tab on the upper left and its bottom-plate tab on the lower right.
+
+    Returns the Metal4 landing points of the two tabs, top plate first.
+    """
+    top.insert(db.DCellInstArray(cmim_cell().cell_index(), db.DTrans(db.DVector(x, y))))
+    rect("topmetal1", x - 2.23, y + 16.0, x + 1.0, y + 17.64)
+    rect("metal5", x - 2.0, y + 16.0, x - 1.2, y + 17.64)
+    rect("topvia1", x - 1.81, y + 16.61, x - 1.39, y + 17.03)
+    square("via4", x - 1.6, y + 16.3)
+    rect("metal5", x + 18.0, y + 1.2, x + 19.6, y + 2.4)
+    square("via4", x + 19.2, y + 1.8)
+    return (x - 1.6, y + 16.3), (x + 19.2, y + 1.8)

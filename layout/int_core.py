@@ -2,8 +2,8 @@
 
 import os
 
-from draw import (ROOT, Mos, db, extend_gates, gate_bar, hwire, label, layout, rect, ring, square, stack, start,
-                  strip_to, vwire, write)
+from draw import (ROOT, Mos, cmim_cell, cmim_unit, db, extend_gates, gate_bar, hwire, label, rect, ring, square, stack,
+                  start, strip_to, vwire, write)
 
 GDS = os.path.join(ROOT, "build/layout/int_core.gds")
 PNG = os.path.join(ROOT, "doc/int_core_layout.png")
@@ -17,7 +17,6 @@ top = start("int_core")
 # so each vertical channel carries the bottom-plate nets of the column on its left and the top-plate nets of
 # the column on its right, with vss between them as a shield.
 
-UNIT = 18.2
 PITCH_X, PITCH_Y = 26.0, 20.2
 ARRAY_X, ARRAY_Y = 7.0, 47.5
 INNER = [
@@ -57,18 +56,7 @@ def slot_x(channel, slot):
     return unit_x(channel) - 6.0 + 0.8 * slot
 
 
-cmim = layout.create_cell("cmim", "SG13_dev", {"w": f"{UNIT}u", "l": f"{UNIT}u"})
-
-
-def unit_cap(x, y):
-    """One cap_cmim unit with its top-plate tab on the left and its bottom-plate tab on the right."""
-    top.insert(db.DCellInstArray(cmim.cell_index(), db.DTrans(db.DVector(x, y))))
-    rect("topmetal1", x - 2.23, y + 16.0, x + 1.0, y + 17.64)
-    rect("metal5", x - 2.0, y + 16.0, x - 1.2, y + 17.64)
-    rect("topvia1", x - 1.81, y + 16.61, x - 1.39, y + 17.03)
-    square("via4", x - 1.6, y + 16.3)
-    rect("metal5", x + 18.0, y + 1.2, x + 19.6, y + 2.4)
-    square("via4", x + 19.2, y + 1.8)
+cmim = cmim_cell()
 
 
 def cap_array():
@@ -78,7 +66,7 @@ def cap_array():
     for row in range(rows):
         for column in range(columns):
             x, y = unit_x(column), unit_y(row)
-            unit_cap(x, y)
+            cmim_unit(x, y)
             top_net, bottom_net = PLATES[grid[row][column]]
             tracks.setdefault((column, top_net), []).append((y + 16.3, x - 1.45))
             tracks.setdefault((column + 1, bottom_net), []).append((y + 1.8, x + 19.2))

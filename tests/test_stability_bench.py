@@ -4,23 +4,34 @@ from pathlib import Path
 import pytest
 
 from kersamp import stability_bench
-from kersamp.stability_bench import ProbeError, element, probe_core, subcircuits
+from kersamp.stability_bench import INTEGRATOR, PREAMP, ProbeError, element, probe_cell, subcircuits
 
 CASES = Path(__file__).parent / "cases"
 SCHEMATIC = (CASES / "stability_schematic.spice").read_text()
 EXTRACTED = (CASES / "stability_extracted.spice").read_text()
 PORTS = ["pre", "out", "vref", "phi", "ib", "vdd", "vss"]
+PREAMP_SCHEMATIC = (CASES / "stability_preamp_schematic.spice").read_text()
+PREAMP_EXTRACTED = (CASES / "stability_preamp_extracted.spice").read_text()
+PREAMP_PORTS = ["col", "pre", "vref", "clamp", "clamp_b", "ib", "vdd", "vss"]
 
 
-def probed(text, schematic=SCHEMATIC):
-    cells = subcircuits(probe_core(text, schematic))
-    assert list(cells) == ["int_core_probed"]
-    ports, body = cells["int_core_probed"]
+def probe_core(text, schematic):
+    return probe_cell(text, schematic, INTEGRATOR)
+
+
+def probe_preamp(text, schematic):
+    return probe_cell(text, schematic, PREAMP)
+
+
+def probed(text, schematic=SCHEMATIC, loop=INTEGRATOR):
+    cells = subcircuits(probe_cell(text, schematic, loop))
+    assert list(cells) == [loop.probed]
+    ports, body = cells[loop.probed]
     return ports, {line.split()[0].lower(): line for line in body}
 
 
-def gate_moved(line):
-    return element(line)[1][1] == "vg_ota"
+def gate_moved(line, loop=INTEGRATOR):
+    return element(line)[1][1] == loop.ota_side
 
 
 def deck_output(pm_integrator=96, value="72.5"):
@@ -93,16 +104,16 @@ def test_merged_extraction_moves_its_one_device():
 
 
 def test_product_schematic_is_probed_at_the_ota():
-    text = stability_bench.SCHEMATIC.read_text()
+    text = stability_bench.SCHEMATICS["int_core"].read_text()
     _, body = probed(text, text)
     assert element(body["xota"])[1][1] == "vg_ota"
-    device = stability_bench.input_device(text)
+    device = stability_bench.input_device(text, INTEGRATOR)
     assert device["instance"] == "xota"
     assert device["fingers"] >= 1
 
 
 def test_input_device_of_the_small_schematic():
-    device = stability_bench.input_device(SCHEMATIC)
+    device = stability_bench.input_device(SCHEMATIC, INTEGRATOR)
     assert device == {"instance": "xota", "fingers": 4, "width": pytest.approx(40e-6), "length": pytest.approx(1e-6),
                       "model": "sg13_hv_nmos"}
 
@@ -159,6 +170,141 @@ def test_reference_schematic_without_input_device_fails():
         probe_core(EXTRACTED, SCHEMATIC.replace("integrator_ota", "other_ota"))
 
 
+# Preamp
+
+def test_preamp_schematic_moves_the_ota_input_only():
+    ports, body = probed(PREAMP_SCHEMATIC, PREAMP_SCHEMATIC, PREAMP)
+    assert ports == PREAMP_PORTS + ["inn", "inn_ota"]
+    assert element(body["xota"])[1] == ["vref", "inn_ota", "pre", "ib", "vdd", "vss"]
+    assert element(body["xnet"])[1] == ["col", "inn", "pre", "clamp", "clamp_b", "vdd", "vss"]
+    assert "v(xota.tail)={pre_tail}" in body[".nodeset"]
+    assert "v(xota.y14)={pre_y14}" in body[".nodeset"]
+    assert "int_" not in body[".nodeset"]
+    assert len(body) == 3
+
+
+def test_preamp_extracted_moves_every_finger_and_nothing_else():
+    ports, body = probed(PREAMP_EXTRACTED, PREAMP_SCHEMATIC, PREAMP)
+    assert ports == PREAMP_PORTS + ["inn", "inn_ota"]
+    moved = sorted(name for name, line in body.items() if name[0] == "x" and gate_moved(line, PREAMP))
+    assert moved == ["x4", "x5", "x6", "x7"]
+
+    # the clamp switches, the capacitors and the wiring stay on inn
+    assert element(body["x27"])[1] == ["inn", "clamp", "pre", "vss"]
+    assert element(body["x26"])[1] == ["pre", "inn"]
+    assert body["c0"].split()[1:3] == ["inn", "xota_x2"]
+    assert "v(xota_vcp)={pre_vcp}" in body[".nodeset"]
+    assert "xota.vcp" not in body[".nodeset"]
+    original = subcircuits(PREAMP_EXTRACTED)["preamp"][1]
+    assert len(body) == len(original) + 1
+
+
+def test_preamp_merged_extraction_moves_its_one_device():
+    merged = PREAMP_EXTRACTED
+    for name in ("X5", "X6", "X7"):
+        merged = merged.replace(f"\n{name} xota_", f"\n* {name} xota_")
+    merged = merged.replace("X4 xota_x2 inn xota_tail vss sg13_hv_nmos w=8u",
+                            "X4 xota_x2 inn xota_tail vss sg13_hv_nmos w=32u ng=4")
+    _, body = probed(merged, PREAMP_SCHEMATIC, PREAMP)
+    moved = sorted(name for name, line in body.items() if name[0] == "x" and gate_moved(line, PREAMP))
+    assert moved == ["x4"]
+
+    with pytest.raises(ProbeError):
+        probe_preamp(merged.replace("w=32u ng=4", "w=32u ng=2"), PREAMP_SCHEMATIC)
+    with pytest.raises(ProbeError):
+        probe_preamp(merged.replace("w=32u ng=4", "w=16u ng=2"), PREAMP_SCHEMATIC)
+
+
+def test_product_preamp_is_probed_at_the_ota():
+    text = stability_bench.SCHEMATICS["preamp"].read_text()
+    _, body = probed(text, text, PREAMP)
+    assert element(body["xota"])[1][1] == "inn_ota"
+    assert element(body["xnet"])[1][1] == "inn"
+    device = stability_bench.input_device(text, PREAMP)
+    assert device["instance"] == "xota"
+    assert device["fingers"] >= 1
+
+
+def test_input_device_of_the_small_preamp():
+    device = stability_bench.input_device(PREAMP_SCHEMATIC, PREAMP)
+    assert device == {"instance": "xota", "fingers": 4, "width": pytest.approx(32e-6), "length": pytest.approx(2e-6),
+                      "model": "sg13_hv_nmos"}
+
+
+def test_both_cells_probed_from_one_netlist(tmp_path):
+    netlist = EXTRACTED + PREAMP_EXTRACTED
+    schematics = {"int_core": SCHEMATIC, "preamp": PREAMP_SCHEMATIC}
+    stability_bench.write_inputs(tmp_path, "* tt\n", ["cells.spice"], netlist, schematics)
+    cells = subcircuits((tmp_path / "stability_cells.spice").read_text())
+    assert list(cells) == ["preamp_probed", "int_core_probed"]
+    assert cells["preamp_probed"][0][-2:] == ["inn", "inn_ota"]
+    assert cells["int_core_probed"][0][-2:] == ["vg", "vg_ota"]
+
+
+PREAMP_GARBLES = {
+    "no_preamp": [(" preamp ", " preamp_x ")],
+    "no_inn": [("inn", "inx")],
+    "missing_finger": [("X7 xota_tail inn xota_x2", "X7 xota_tail vref xota_x2")],
+    "extra_finger": [("C0 inn", "X29 xota_x2 inn xota_tail vss sg13_hv_nmos w=8u l=2u\nC0 inn")],
+    "narrow_finger": [("X6 xota_x2 inn xota_tail vss sg13_hv_nmos w=8u",
+                       "X6 xota_x2 inn xota_tail vss sg13_hv_nmos w=4u")],
+    "long_finger": [("X5 xota_tail inn xota_x2 vss sg13_hv_nmos w=8u l=2u",
+                     "X5 xota_tail inn xota_x2 vss sg13_hv_nmos w=8u l=1u")],
+    "pmos_finger": [("X4 xota_x2 inn xota_tail vss sg13_hv_nmos", "X4 xota_x2 inn xota_tail vss sg13_hv_pmos")],
+    "clamp_gate_on_inn": [("X27 inn clamp pre", "X27 clamp inn pre")],
+    "other_device_on_inn": [("C0 inn", "X29 xota_x2 inn vss vss sg13_hv_nmos w=2u l=0.5u\nC0 inn")],
+    "inn_ota_taken": [("C1 inn vss", "C1 inn_ota vss")],
+    "inn_port": [("ib vdd vss\n", "ib vdd vss inn\n")],
+    "ota_net_missing": [("xota_y14", "xota_y15")],
+    "no_ends": [(".ends preamp", "")],
+}
+
+PREAMP_SCHEMATIC_GARBLES = {
+    "two_otas": [("Xota vref inn pre", "Xota2 vref inn pre ib vdd vss preamp_ota\nXota vref inn pre")],
+    "device_on_inn": [("Xnet col", "XM_extra pre inn vss vss sg13_hv_nmos w=1u l=1u\nXnet col")],
+    "no_ota_on_inn": [("Xota vref inn pre", "Xota vref vref pre")],
+    "ota_net_missing": [("XM14 y14 vcp", "XM14 y15 vcp")],
+}
+
+
+@pytest.mark.parametrize("garble", sorted(PREAMP_GARBLES))
+def test_garbled_preamp_extraction_fails(garble):
+    text = garbled(PREAMP_EXTRACTED, PREAMP_GARBLES[garble])
+    assert text != PREAMP_EXTRACTED
+    with pytest.raises(ProbeError):
+        probe_preamp(text, PREAMP_SCHEMATIC)
+
+
+@pytest.mark.parametrize("garble", sorted(PREAMP_SCHEMATIC_GARBLES))
+def test_garbled_preamp_schematic_fails(garble):
+    text = garbled(PREAMP_SCHEMATIC, PREAMP_SCHEMATIC_GARBLES[garble])
+    assert text != PREAMP_SCHEMATIC
+    with pytest.raises(ProbeError):
+        probe_preamp(text, PREAMP_SCHEMATIC)
+
+
+def test_preamp_schematic_without_its_ota_fails():
+    with pytest.raises(ProbeError):
+        probe_preamp(PREAMP_SCHEMATIC[:PREAMP_SCHEMATIC.index(".subckt preamp_ota")], PREAMP_SCHEMATIC)
+    with pytest.raises(ProbeError):
+        probe_preamp(PREAMP_EXTRACTED, PREAMP_SCHEMATIC.replace("XM2 x2 inn tail", "XM2 x2 inp tail"))
+    with pytest.raises(ProbeError):
+        probe_preamp(PREAMP_EXTRACTED, PREAMP_SCHEMATIC.replace("preamp_ota", "other_ota"))
+
+
+# The deck
+
+def test_deck_takes_both_probed_cells():
+    lines = [line.lower() for line in stability_bench.logical_lines(stability_bench.DECK.read_text())]
+    parameters = {word.split("=")[0] for line in lines if line.startswith(".param") for word in line.split()[1:]}
+    for loop in (PREAMP, INTEGRATOR):
+        assert set(loop.start.values()) <= parameters
+        instances = [line.split() for line in lines if line.startswith("x") and line.split()[-1] == loop.probed]
+        assert len(instances) == 1
+        assert instances[0][-3:-1] == [loop.network_side, loop.ota_side]
+    assert not any(name in line for line in lines for name in ("preamp_ota", "preamp_network", "xpre_ota"))
+
+
 def test_figures_pass_through():
     kept = stability_bench.figures(deck_output())
     assert kept.count("pm_integrator_deg = 72.5") == 96
@@ -193,17 +339,22 @@ def fake_ngspice(monkeypatch, stdout, returncode=0):
     return calls
 
 
+def small_schematics(monkeypatch):
+    monkeypatch.setitem(stability_bench.SCHEMATICS, "int_core", CASES / "stability_schematic.spice")
+    monkeypatch.setitem(stability_bench.SCHEMATICS, "preamp", CASES / "stability_preamp_schematic.spice")
+
+
 def test_signoff_run_writes_what_the_deck_includes(tmp_path, monkeypatch):
     calls = fake_ngspice(monkeypatch, deck_output())
-    env = environment(tmp_path, SCHEMATIC)
-    monkeypatch.setattr(stability_bench, "SCHEMATIC", CASES / "stability_schematic.spice")
+    env = environment(tmp_path, SCHEMATIC + PREAMP_SCHEMATIC)
+    small_schematics(monkeypatch)
     kept = stability_bench.signoff_run(env)
     assert len(kept) == 4 * 5 + 96 * 5
     assert calls == [(["ngspice", "-b", "stability.sp"], tmp_path)]
     assert f".include {env['SIGNOFF_HEADER']}" in (tmp_path / "stability_corner.spice").read_text()
     cells = (tmp_path / "stability_cells.spice").read_text()
     assert f".include {env['SIGNOFF_NETLIST']}" in cells
-    assert ".subckt int_core_probed" in cells
+    assert ".subckt int_core_probed" in cells and ".subckt preamp_probed" in cells
     deck = (tmp_path / "stability.sp").read_text()
     assert ".include stability_corner.spice" in deck and ".include stability_cells.spice" in deck
 
@@ -216,9 +367,18 @@ def test_signoff_run_writes_what_the_deck_includes(tmp_path, monkeypatch):
 ])
 def test_signoff_run_fails_with_ngspice(tmp_path, monkeypatch, stdout, returncode):
     fake_ngspice(monkeypatch, stdout, returncode)
-    monkeypatch.setattr(stability_bench, "SCHEMATIC", CASES / "stability_schematic.spice")
+    small_schematics(monkeypatch)
     with pytest.raises(ProbeError):
-        stability_bench.signoff_run(environment(tmp_path, SCHEMATIC))
+        stability_bench.signoff_run(environment(tmp_path, SCHEMATIC + PREAMP_SCHEMATIC))
+
+
+@pytest.mark.parametrize("netlist", [SCHEMATIC, PREAMP_EXTRACTED])
+def test_signoff_run_needs_both_cells(tmp_path, monkeypatch, netlist):
+    calls = fake_ngspice(monkeypatch, deck_output())
+    small_schematics(monkeypatch)
+    with pytest.raises(ProbeError):
+        stability_bench.signoff_run(environment(tmp_path, netlist))
+    assert calls == []
 
 
 def test_main_fails_without_environment_or_netlist(tmp_path, monkeypatch, capsys):
@@ -240,6 +400,7 @@ def test_hand_inputs(tmp_path):
     corner = (tmp_path / "stability_corner.spice").read_text()
     assert ".param vdd=3.3" in corner and "cornerMOShv.lib mos_tt" in corner
     assert "psp103.osdi" in (tmp_path / ".spiceinit").read_text()
-    assert ".subckt int_core_probed" in (tmp_path / "stability_cells.spice").read_text()
+    cells = (tmp_path / "stability_cells.spice").read_text()
+    assert ".subckt int_core_probed" in cells and ".subckt preamp_probed" in cells
     with pytest.raises(ProbeError):
         stability_bench.hand_inputs(tmp_path, {})

@@ -92,14 +92,16 @@ reasons and best figures. CI prints that list.
 
 Two commands do all the set-up on a fresh machine with the tools below:
 
-- `make read` builds the sequencer's co-simulation library, draws and extracts int_core, and runs one M = 64
+- `make read` builds the sequencer's co-simulation library, draws and extracts the drawn blocks (preamp,
+  int_core and hold), and runs one M = 64
   read at the typical corner: a warm-up read at M = 1, a dark read, then a 20-electron packet. It prints the
   packet in electrons (`packet_e`), the CMS gain from the column line (`cms_gain`) and the other figures of
   the read. The read took 335 CPU s at tt in the CI run of 7df696e, and about 2.7 times that on the
   slowest machine seen.
-- `make check` runs what CI runs: it draws and extracts int_core (`make layout extracted`), runs the unit
-  tests, then `signoff run signoff/int_core.toml` (DRC, LVS and the core's own row) and
-  `signoff run signoff/kersamp.toml` (the channel), and prints the CPU time of every bench run.
+- `make check` runs what CI runs: it draws and extracts the preamp, int_core and the hold (`make layout
+  extracted`), runs the unit tests, then `signoff run` on `signoff/int_core.toml`, `signoff/preamp.toml` and
+  `signoff/hold.toml` (DRC, LVS and each block's own row) and on `signoff/kersamp.toml` (the channel), and
+  prints the CPU time of every bench run.
   `make pending` prints the open items, as CI does after the check.
 - `make datasheet RUN="..."` writes the generated parts of `doc/datasheet.rst` from the last whole signoff
   run: the table of characteristics (`doc/datasheet_table.rst`), the model's noise by group beside the
@@ -121,13 +123,13 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 | Path | Contents |
 |---|---|
 | `cells/` | one block a file: pixel_sf, column_load, bias_gen, preamp, int_core, hold, phase_driver, phase_driver_n, phase_driver_inverting, code_driver; `kersamp.spice` ties them into the channel |
-| `layout/int_core.py` | the int_core layout, a klayout.db script with the kit's PCells; it writes `build/layout/int_core.gds` and `doc/int_core_layout.png` |
+| `layout/` | the layouts of int_core, the preamp and the hold, klayout.db scripts with the kit's PCells on shared primitives (`draw.py`); each writes `build/layout/CELL.gds` and `doc/CELL_layout.png` |
 | `rtl/cms_sequencer.sv` | the CMS sequencer |
 | `benches/` | ngspice decks; `benches/cosim/` holds the sequencer's bench wrapper for d_cosim |
 | `tb/` | the sequencer's self-checking testbench and reset test (Icarus) |
 | `flow/` | the sequencer through the kit's OpenROAD flow |
 | `kersamp/` | the CMS noise model (`cms_model.py`) and its benches, measurement scripts, the noise and stability benches, the finger merge of the extracted core, the CMS transfer function, and the generators of the documents' tables and plots |
-| `signoff/` | the sign-off configurations of the channel and of int_core, the locked limits and the open items |
+| `signoff/` | the sign-off configurations of the channel and of the three drawn blocks, the locked limits and the open items |
 | `doc/` | datasheet, design review, design notes, CPU time of the benches, noise tables |
 
 ## Benches
@@ -141,12 +143,14 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 | model | block simulations at the corner (`benches/model_sampling.sp`, `model_transfer.sp`, `model_settling.sp`: .op, .ac, .noise split into white and 1/f, a short sampling transient) feed the CMS model, which prints the read noise at M = 1 to 128, its terms by group and the CMS gain | noise_ratio_m4_m64, model_noise_m64 |
 | model_gain | the model's CMS gain at M = 64 against one 200-electron read at M = 64 with the phases from bench sources through 1 kohm and no dark read (`benches/model_gain.sp`) | model_gain |
 | swing | int_core alone at code 7, a staircase of 0.4 V packets down to the bottom and then up; the swing is read on the rising steps | swing |
-| stability | loop gain of each OTA in each feedback phase, every C2 code (Tian's method); the preamp's probe sits between its OTA and network, the integrator's inside the simulated int_core at the OTA's input gate | pm_preamp, pm_integrator |
+| stability | loop gain of each OTA in each feedback phase, every C2 code (Tian's method); each loop is broken inside its simulated cell at the gate of the OTA's inverting-input device | pm_preamp, pm_integrator |
 | startup | supply ramp from 0 V, sequencer in reset | startup |
 | phase_driver | the drivers of phi_1, phi_1d, phi_2 and phi_2d replaying two sample slots | phase_gap, phase_delayed_fall |
 | c2_steps | one sample before and one after a packet at codes 0, 1, 3, 7 and 15 through the channel's code inputs | c2_steps |
 | logic, flow | RTL bench with reference model and reset test; OpenROAD flow at slow and fast corners, and a trace of every output of the routed netlist back to a flip-flop | logic_bench, logic_reset, flow_* |
 | int_core_step (int_core's own configuration) | the extracted core alone, phases from sources through 1 kohm, seven samples at code 0 and at code 15 | int_core_step |
+| preamp_step (the preamp's own configuration) | the extracted preamp alone with C1 on its output, a 100 mV column step through Cin with the clamp open, read 500 ns later | preamp_step |
+| hold_match (the hold's own configuration) | the extracted hold alone, both strobes on the sequencer's M = 64 schedule, vh_sig - vh_rst against a 16 mV step, referred to the follower gate | hold_match |
 
 Every read post (read_m16, read_m64, read_m128, offset and model_gain) holds each sample slot to the
 sequencer's schedule, 32 clocks a slot with every phase its number of clocks wide, and fails the run on a
