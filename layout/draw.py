@@ -103,6 +103,19 @@ def gate_bar(gates, y, contacts):
         rect("metal1", x - 0.13, y - 0.2, x + 0.13, y + 0.2)
 
 
+def gate_tab(gates, y):
+    """Poly tab under a single gate finger whose device sits at height y, with its contact and metal1 pad.
+
+    Returns the finger's centre x; the pad's centre is at y - 0.4.
+    """
+    x1, x2 = gates[0]
+    x = (x1 + x2) / 2
+    rect("gatpoly", x1, y - 0.6, x2, y)
+    square("cont", x, y - 0.38)
+    rect("metal1", x - 0.13, y - 0.6, x + 0.13, y - 0.2)
+    return x
+
+
 def extend_gates(gates, y_from, y_to):
     for x1, x2 in gates:
         rect("gatpoly", x1, y_from, x2, y_to)
@@ -177,3 +190,67 @@ def cmim_unit(x, y):
     rect("metal5", x + 18.0, y + 1.2, x + 19.6, y + 2.4)
     square("via4", x + 19.2, y + 1.8)
     return (x - 1.6, y + 16.3), (x + 19.2, y + 1.8)
+
+
+class CapArray:
+    """cmim units on a grid, the inner block inside a ring of dummies, with a routing channel left of every column.
+
+    Every unit has its top-plate tab on its left and its bottom-plate tab on its right, so a channel carries the
+    bottom-plate nets of the column on its left, a vss track, then the top-plate nets of the column on its right.
+    """
+
+    def __init__(self, x, y, pitch_x, pitch_y, inner):
+        self.x, self.y, self.pitch_x, self.pitch_y = x, y, pitch_x, pitch_y
+        columns, rows = len(inner[0]) + 2, len(inner) + 2
+        self.grid = [["dummy" if row in (0, rows - 1) or column in (0, columns - 1) else inner[row - 1][column - 1]
+                      for column in range(columns)] for row in range(rows)]
+
+    def unit_x(self, column):
+        return self.x + self.pitch_x * column
+
+    def unit_y(self, row):
+        return self.y + self.pitch_y * row
+
+    def slot_x(self, channel, slot):
+        return self.unit_x(channel) - 6.0 + 0.8 * slot
+
+    def place(self, plates, track_channel=None):
+        """Draw every unit and collect its tabs' metal4 stubs by channel and net.
+
+        A top-plate net named in track_channel is taken down in that channel only; its other tabs get a landing pad.
+        """
+        track_channel = track_channel or {}
+        tracks = {}
+        for row, names in enumerate(self.grid):
+            for column, name in enumerate(names):
+                top_tab, bottom_tab = cmim_unit(self.unit_x(column), self.unit_y(row))
+                top_net, bottom_net = plates[name]
+                if track_channel.get(top_net, column) == column:
+                    tracks.setdefault((column, top_net), []).append((top_tab[1], top_tab[0] + 0.15))
+                else:
+                    rect("metal4", top_tab[0] - 0.2, top_tab[1] - 0.2, top_tab[0] + 0.2, top_tab[1] + 0.2)
+                tracks.setdefault((column + 1, bottom_net), []).append((bottom_tab[1], bottom_tab[0]))
+        return tracks
+
+    def route(self, tracks, top_nets):
+        """Draw the stubs onto their channel tracks and yield channel, net, track x and stubs for the risers.
+
+        Bottom-plate nets take slots from 0, vss slot 2 (or the next free one), top-plate nets the slots after it.
+        """
+        for channel in range(len(self.grid[0]) + 1):
+            nets = sorted({net for (index, net) in tracks if index == channel})
+            bottoms = [net for net in nets if net != "vss" and net not in top_nets]
+            tops = [net for net in nets if net in top_nets]
+            shield = max(2, len(bottoms))
+            slots = {net: slot for slot, net in enumerate(bottoms)}
+            slots["vss"] = shield
+            slots.update({net: shield + 1 + slot for slot, net in enumerate(tops)})
+            if max(slots.values()) > 5:
+                raise ValueError(f"channel {channel} needs {len(slots)} tracks, it holds 6")
+            for net, slot in slots.items():
+                x = self.slot_x(channel, slot)
+                stubs = tracks[(channel, net)]
+                for y, end in stubs:
+                    hwire("metal4", y, x, end, width=0.4)
+                    square("via3", x, y)
+                yield channel, net, x, stubs

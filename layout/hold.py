@@ -3,8 +3,8 @@
 import os
 from types import SimpleNamespace
 
-from draw import (ROOT, boxes, cmim_cell, db, hwire, label, layout, rect, ring, square, stack, start, strip_to, vwire,
-                  write)
+from draw import (ROOT, boxes, cmim_cell, db, gate_tab, hwire, label, layout, rect, ring, square, stack, start,
+                  strip_to, vwire, write)
 
 GDS = os.path.join(ROOT, "build/layout/hold.gds")
 PNG = os.path.join(ROOT, "doc/hold_layout.png")
@@ -173,11 +173,7 @@ def device(kind, w, l, x, y, mirror):
 
 
 def gate_contact(gates, y, side, net):
-    x1, x2 = gates[0]
-    x = (x1 + x2) / 2
-    rect("gatpoly", x1, y - 0.6, x2, y)
-    square("cont", x, y - 0.38)
-    rect("metal1", x - 0.13, y - 0.6, x + 0.13, y - 0.2)
+    x = gate_tab(gates, y)
     square("via1", x, y - 0.4)
     pin = CENTER + side * PIN_X
     hwire("metal2", y - 0.4, x, pin)

@@ -2,8 +2,9 @@
 
 import os
 
-from draw import (ROOT, Mos, cmim_cell, cmim_unit, db, extend_gates, gate_bar, hwire, label, rect, ring, square, stack,
-                  start, strip_to, vwire, write)
+from draw import (ROOT, CapArray, Mos, cmim_cell, db, gate_tab, hwire, label, rect, ring, square, stack, start, vwire,
+                  write)
+from ota import telescopic_ota
 
 GDS = os.path.join(ROOT, "build/layout/int_core.gds")
 PNG = os.path.join(ROOT, "doc/int_core_layout.png")
@@ -38,69 +39,26 @@ BUS_Y = {net: BUS_VDD_Y + BUS_PITCH * (len(BUSES) - 1 - index) for index, net in
 bus_taps = {net: [] for net in BUSES}
 
 
-def unit_x(column):
-    return ARRAY_X + PITCH_X * column
-
-
-def unit_y(row):
-    return ARRAY_Y + PITCH_Y * row
-
-
-def array_map():
-    columns, rows = len(INNER[0]) + 2, len(INNER) + 2
-    return [["dummy" if row in (0, rows - 1) or column in (0, columns - 1) else INNER[row - 1][column - 1]
-             for column in range(columns)] for row in range(rows)]
-
-
-def slot_x(channel, slot):
-    return unit_x(channel) - 6.0 + 0.8 * slot
-
-
+ARRAY = CapArray(ARRAY_X, ARRAY_Y, PITCH_X, PITCH_Y, INNER)
 cmim = cmim_cell()
 
 
 def cap_array():
-    grid = array_map()
-    rows, columns = len(grid), len(grid[0])
-    tracks = {}
-    for row in range(rows):
-        for column in range(columns):
-            x, y = unit_x(column), unit_y(row)
-            cmim_unit(x, y)
-            top_net, bottom_net = PLATES[grid[row][column]]
-            tracks.setdefault((column, top_net), []).append((y + 16.3, x - 1.45))
-            tracks.setdefault((column + 1, bottom_net), []).append((y + 1.8, x + 19.2))
-
-    # Tracks: bottom-plate nets from slot 0, vss in slot 2 (or the next free one), top-plate nets after it
-    for channel in range(columns + 1):
-        nets = sorted({net for (index, net) in tracks if index == channel})
-        bottoms = [net for net in nets if net != "vss" and net not in TOP_NETS]
-        tops = [net for net in nets if net in TOP_NETS]
-        shield = max(2, len(bottoms))
-        slots = {net: slot for slot, net in enumerate(bottoms)}
-        slots["vss"] = shield
-        slots.update({net: shield + 1 + slot for slot, net in enumerate(tops)})
-        if max(slots.values()) > 5:
-            raise ValueError(f"channel {channel} needs {len(slots)} tracks, it holds 6")
-        for net, slot in slots.items():
-            x = slot_x(channel, slot)
-            stubs = tracks[(channel, net)]
-            for y, end in stubs:
-                hwire("metal4", y, x, end, width=0.4)
-                square("via3", x, y)
-            low = BUS_Y[net]
-            square("via2", x, low)
-            bus_taps[net].append(x)
-            if channel == 0:
-                # the left edge track also ties the switches' substrate ring
-                low = SWITCH_RING[1] + 2.0
-                stack(x, low, 1, 3)
-            vwire("metal3", x, low, max(y for y, _ in stubs))
+    tracks = ARRAY.place(PLATES)
+    for channel, net, x, stubs in ARRAY.route(tracks, TOP_NETS):
+        low = BUS_Y[net]
+        square("via2", x, low)
+        bus_taps[net].append(x)
+        if channel == 0:
+            # the left edge track also ties the switches' substrate ring
+            low = SWITCH_RING[1] + 2.0
+            stack(x, low, 1, 3)
+        vwire("metal3", x, low, max(y for y, _ in stubs))
 
 
 def windows():
     """x ranges that the array's tracks take in the bus region; risers from below keep out of them."""
-    return [(unit_x(channel) - 6.6, unit_x(channel) - 1.8) for channel in range(1, 9)]
+    return [(ARRAY.unit_x(channel) - 6.6, ARRAY.unit_x(channel) - 1.8) for channel in range(1, 9)]
 
 
 def free_x(x, width):
@@ -116,7 +74,7 @@ def free_x(x, width):
 # Sources and drains rise on metal4 to the main buses, and gates drop on metal3 to the control lines below.
 
 SWITCH_Y = 17.6
-SWITCH_RING = (slot_x(0, 2) - 0.25, 15.5, None, 27.1)
+SWITCH_RING = (ARRAY.slot_x(0, 2) - 0.25, 15.5, None, 27.1)
 CONTROLS = ["phi_r", "phi_1", "phi_1d", "phi_1d_b", "phi_2", "phi_2d",
             "c2_0", "c2_0_b", "c2_1", "c2_1_b", "c2_2", "c2_2_b", "c2_3", "c2_3_b"]
 CONTROL_Y = {net: 2.0 + 0.9 * index for index, net in enumerate(CONTROLS)}
@@ -145,11 +103,7 @@ def switch(kind, w, l, x, nets):
         vwire("metal4", strip, middle, BUS_Y[net], width=0.3)
         stack(strip, BUS_Y[net], 2, 4)
         bus_taps[net].append(strip)
-    x1, x2 = device.gates[0]
-    gate = (x1 + x2) / 2
-    rect("gatpoly", x1, SWITCH_Y - 0.6, x2, SWITCH_Y)
-    square("cont", gate, SWITCH_Y - 0.38)
-    rect("metal1", gate - 0.13, SWITCH_Y - 0.6, gate + 0.13, SWITCH_Y - 0.2)
+    gate = gate_tab(device.gates, SWITCH_Y)
     stack(gate, SWITCH_Y - 0.4, 1, 3)
     vwire("metal3", gate, SWITCH_Y - 0.4, CONTROL_Y[nets[2]], width=0.3)
     square("via2", gate, CONTROL_Y[nets[2]])
@@ -194,186 +148,37 @@ def control_lines():
 
 # Integrator OTA
 #
-# NMOS rows from the bottom: tail and bias mirror (N1), input pair (N2), cascodes and their bias (N3);
-# then PMOS rows: cascodes and bias (P1), mirror (P2). Strips run into the routing bands between rows,
-# which hold one metal2 line per net; metal3 columns on the left join the bands, and metal4 risers on the
-# right take vg and vref to the main buses.
+# The shared telescopic OTA with its input pair on the tail's finger pitch. Metal4 risers on the right take
+# vg and vref to the main buses, and the out column on the left takes out up past the array's buses.
 
 OX = 84.0
-OTA_TOP, OTA_BOTTOM = 27.1, -38.0
+OTA_BOTTOM = -38.0
 RING_LEFT = OX + 4.0
 COLUMN = {"m1": OX + 0.6, "out": OX + 1.4, "vcn": OX + 2.2, "vcp": OX + 3.0}
-DEVICE_X = OX + 6.0
+OTA_SIZES = {
+    "m10": (4, 2, 1), "m5": (52, 2, 8), "pair": (20, 1, 2), "m17": (0.5, 2, 1), "m16": (4.7, 1, 1),
+    "cascode": (14, 1, 2), "p1": (8, 0.5, 1), "m13": (2, 2, 1), "p2": (8, 0.5, 1),
+}
 CC_X, CC_Y = 60.0, -30.0
 
 
-def line(y, xs):
-    hwire("metal2", y, min(xs), max(xs))
-
-
 def ota():
-    # N1: bias mirror M10, M11 for the PMOS cascode bias, tail M5
-    n1_top = -29.7
-    m10 = Mos("nmosHV", 4, 2, 1, DEVICE_X, n1_top - 4)
-    m11 = Mos("nmosHV", 4, 2, 1, m10.x1 + 1.0, n1_top - 4)
-    m5 = Mos("nmosHV", 52, 2, 8, m11.x1 + 1.0, n1_top - 6.5)
-    bar = n1_top + 0.65
-    extend_gates(m10.gates + m5.gates + m11.gates, n1_top, bar)
-    gate_bar(m10.gates + m5.gates + m11.gates, bar, [m10.strips[1]])
-    strip_to(m10, 1, bar, via=False)  # diode
-    label("ib", "metal1", m10.strips[1], n1_top - 2.0)
-
-    for device, strips in ((m10, [0]), (m5, range(0, 9, 2)), (m11, [0])):
-        for index in strips:
-            strip_to(device, index, OTA_BOTTOM + 0.25, via=False)
-
-    tail_y, vcp_y = -27.65, -28.35
-    for index in range(1, 9, 2):
-        strip_to(m5, index, tail_y)
-    strip_to(m11, 1, vcp_y)
-
-    # N2: input pair, ABBA, M1 gates (vref) on the lower bar and M2 gates (vg) on the upper.
-    # The pair sits on the tail's finger pitch with its drains over the tail's drains, so that
-    # the two rows' vias on the tail line never meet.
-    n2_top = -16.3
-    pair_x = [m5.strips[1] - 1.53 + 2 * (m5.strips[1] - m5.strips[0]) * index for index in range(4)]
-    pair = [Mos("nmosHV", 20, 1, 2, x, n2_top - 10) for x in pair_x]
-    side = ["a", "b", "b", "a"]
-    a_gates = [gate for device, s in zip(pair, side) if s == "a" for gate in device.gates]
-    b_gates = [gate for device, s in zip(pair, side) if s == "b" for gate in device.gates]
-    vref_bar, vg_bar = n2_top - 10 - 0.65, n2_top + 0.65
-    extend_gates(a_gates, vref_bar, n2_top - 10)
-    extend_gates(b_gates, n2_top, vg_bar)
-    right = pair[-1].x1
-    gate_bar(a_gates, vref_bar, [])
-    gate_bar(b_gates, vg_bar, [])
-    vref_x, vg_x = right + 1.2, right + 2.3
-    vref_y, vg_y = n2_top - 5.9, n2_top - 3.5
-    rect("gatpoly", max(x2 for _, x2 in a_gates) - 0.2, vref_bar - 0.2, vref_x + 0.2, vref_bar + 0.2)
-    rect("gatpoly", vref_x - 0.2, vref_bar, vref_x + 0.2, vref_y + 0.2)
-    rect("gatpoly", max(x2 for _, x2 in b_gates) - 0.2, vg_bar - 0.2, vg_x + 0.2, vg_bar + 0.2)
-    rect("gatpoly", vg_x - 0.2, vg_y - 0.2, vg_x + 0.2, vg_bar)
-    for x, y, net in ((vref_x, vref_y, "vref"), (vg_x, vg_y, "vg")):
-        square("cont", x, y)
-        rect("metal1", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
+    edges = telescopic_ota(OX, OTA_BOTTOM, -29.7, OTA_SIZES, COLUMN, COLUMN["out"], "abbaabbaabba", 1.8,
+                           contact_depth=(5.9, 3.5))
+    for net, pin in (("vref", "inp"), ("vg", "inn")):
+        x, y = edges[pin]
         stack(x, y, 1, 4)
         vwire("metal4", x, y, BUS_Y[net], width=0.3)
         stack(x, BUS_Y[net], 2, 4)
         bus_taps[net].append(x)
+    vdd_taps(RING_LEFT, edges["pmos_right"])
 
-    x1_y, x2_y, x16_y = -12.85, -13.55, -14.25
-    for device, s in zip(pair, side):
-        strip_to(device, 0, tail_y)
-        strip_to(device, 2, tail_y)
-        strip_to(device, 1, x1_y if s == "a" else x2_y)
-
-    # N3: cascodes ABBA, M17 and M16 on the left, all gates on vcn
-    n3_bottom = -11.5
-    m17 = Mos("nmosHV", 0.5, 2, 1, DEVICE_X, n3_bottom)
-    m16 = Mos("nmosHV", 4.7, 1, 1, m17.x1 + 0.6 + 0.07, n3_bottom)
-    cascode = [Mos("nmosHV", 14, 1, 2, x, n3_bottom) for x in pair_x]
-    vcn_bar = n3_bottom - 0.65
-    n3_gates = m17.gates + m16.gates + [gate for device in cascode for gate in device.gates]
-    extend_gates(n3_gates, vcn_bar, n3_bottom)
-    gate_bar(n3_gates, vcn_bar, [m16.strips[1]])
-    strip_to(m16, 1, vcn_bar, via=False)  # diode
-    strip_to(m17, 0, tail_y)
-    strip_to(m17, 1, x16_y)
-    strip_to(m16, 0, x16_y)
-    line(x16_y, [m17.strips[1], m16.strips[0]])
-
-    m1_y, out_y, vcn_y = -2.6, -3.3, -4.0
-    for device, s in zip(cascode, side):
-        strip_to(device, 0, x1_y if s == "a" else x2_y)
-        strip_to(device, 2, x1_y if s == "a" else x2_y)
-        strip_to(device, 1, m1_y if s == "a" else out_y)
-    strip_to(m16, 1, vcn_y)
-
-    line(tail_y, [m17.strips[0], pair[-1].strips[2], m5.strips[7]])
-    line(vcp_y, [COLUMN["vcp"], m11.strips[1]])
-    square("via2", COLUMN["vcp"], vcp_y)
-    line(x1_y, [pair[0].strips[0], pair[-1].strips[2]])
-    line(x2_y, [pair[1].strips[0], pair[2].strips[2]])
-    line(m1_y, [COLUMN["m1"], cascode[-1].strips[1]])
-    line(out_y, [COLUMN["out"], cascode[2].strips[1]])
-    line(vcn_y, [COLUMN["vcn"], m16.strips[1]])
-    for net, y in (("m1", m1_y), ("out", out_y), ("vcn", vcn_y)):
-        square("via2", COLUMN[net], y)
-
-    nmos_right = max(m5.x1, vg_x) + 1.5
-    ring(RING_LEFT, OTA_BOTTOM, nmos_right, -1.5, "ptap")
-
-    # P1: cascodes M6 (a) and M7 (b) as twelve single-finger units, then M12, M13, M14, M15; gates on vcp
-    p1_top = 11.9
-    pattern = "abbaabbaabba"
-    unit_xs = [DEVICE_X + 1.8 * index for index in range(12)]
-    p1 = [Mos("pmosHV", 8, 0.5, 1, x, p1_top - 8) for x in unit_xs]
-    m12 = Mos("pmosHV", 8, 0.5, 1, unit_xs[-1] + 2.6, p1_top - 8)
-    m13 = Mos("pmosHV", 2, 2, 1, m12.x1 + 1.0 + 0.07, p1_top - 2)
-    m14 = Mos("pmosHV", 2, 2, 1, m13.x1 + 1.0 + 0.07, p1_top - 2)
-    m15 = Mos("pmosHV", 8, 0.5, 1, m14.x1 + 1.0 + 0.07, p1_top - 8)
-    vcp_bar = p1_top + 0.65
-    p1_gates = [gate for device in p1 + [m12, m13, m14, m15] for gate in device.gates]
-    extend_gates(p1_gates, p1_top - 0.2, vcp_bar)
-    gate_bar(p1_gates, vcp_bar, [m12.strips[1], DEVICE_X - 0.8])
-    strip_to(m12, 1, vcp_bar, via=False)  # diode
-    hwire("metal2", vcp_bar, COLUMN["vcp"], DEVICE_X - 0.8)
-    square("via1", DEVICE_X - 0.8, vcp_bar)
-    square("via2", COLUMN["vcp"], vcp_bar)
-
-    b4 = {"m1": 1.3, "out": 2.0, "vcn": 2.7}
-    b5 = {"y1": 16.05, "y2": 15.35, "y12": 14.65, "y14": 13.95, "vdd": 13.25}
-    for device, s in zip(p1, pattern):
-        strip_to(device, 0, b5["y1"] if s == "a" else b5["y2"])
-        strip_to(device, 1, b4["m1"] if s == "a" else b4["out"])
-    strip_to(m12, 0, b5["y12"])
-    strip_to(m13, 0, b5["vdd"])
-    strip_to(m13, 1, b5["y12"])
-    strip_to(m14, 0, b5["vdd"])
-    strip_to(m14, 1, b5["y14"])
-    strip_to(m15, 0, b5["y14"])
-    strip_to(m15, 1, b4["vcn"])
-
-    # P2: mirror M8 (a) and M9 (b) on the same unit grid, gates on m1, sources into the well ring
-    p2_bottom = 17.4
-    p2 = [Mos("pmosHV", 8, 0.5, 1, x, p2_bottom) for x in unit_xs]
-    m1_bar = p2_bottom - 0.65
-    p2_gates = [gate for device in p2 for gate in device.gates]
-    extend_gates(p2_gates, m1_bar, p2_bottom + 0.2)
-    gate_bar(p2_gates, m1_bar, [DEVICE_X - 0.8])
-    hwire("metal2", m1_bar, COLUMN["m1"], DEVICE_X - 0.8)
-    square("via1", DEVICE_X - 0.8, m1_bar)
-    square("via2", COLUMN["m1"], m1_bar)
-    for device, s in zip(p2, pattern):
-        strip_to(device, 0, OTA_TOP - 0.25, via=False)
-        strip_to(device, 1, b5["y1"] if s == "a" else b5["y2"])
-
-    pmos_right = m15.x1 + 1.5
-    line(b5["y1"], [p1[0].strips[0], p2[-1].strips[1]])
-    line(b5["y2"], [p1[1].strips[0], p2[-2].strips[1]])
-    line(b5["y12"], [m12.strips[0], m13.strips[1]])
-    line(b5["y14"], [m14.strips[1], m15.strips[0]])
-    line(b5["vdd"], [m13.strips[0], pmos_right - 0.25])
-    square("via1", pmos_right - 0.25, b5["vdd"])
-    line(b4["m1"], [COLUMN["m1"], p1[-1].strips[1]])
-    line(b4["out"], [COLUMN["out"], p1[-2].strips[1]])
-    line(b4["vcn"], [COLUMN["vcn"], m15.strips[1]])
-    for net, y in b4.items():
-        square("via2", COLUMN[net], y)
-
-    ring(RING_LEFT, 0.0, pmos_right, OTA_TOP, "ntap")
-    vdd_taps(RING_LEFT, pmos_right)
-
-    # metal3 columns
-    vwire("metal3", COLUMN["m1"], m1_y, m1_bar)
-    vwire("metal3", COLUMN["vcn"], vcn_y, b4["vcn"])
-    vwire("metal3", COLUMN["vcp"], vcp_y, vcp_bar)
     vwire("metal3", COLUMN["out"], CC_Y + 9.3, BUS_Y["out"])
     square("via2", COLUMN["out"], BUS_Y["out"])
     bus_taps["out"].append(COLUMN["out"])
 
     # vss from the array's bus down to the substrate ring
-    vss_x = nmos_right - 0.25
+    vss_x = edges["nmos_right"] - 0.25
     stack(vss_x, -10.0, 1, 4)
     vwire("metal4", vss_x, -10.0, BUS_Y["vss"], width=0.3)
     stack(vss_x, BUS_Y["vss"], 2, 4)

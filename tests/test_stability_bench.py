@@ -1,37 +1,45 @@
+import re
 import subprocess
 from pathlib import Path
+from typing import NamedTuple
 
 import pytest
 
 from kersamp import stability_bench
-from kersamp.stability_bench import INTEGRATOR, PREAMP, ProbeError, element, probe_cell, subcircuits
+from kersamp.stability_bench import INTEGRATOR, PREAMP, Loop, ProbeError, element, probe_cell, subcircuits
 
 CASES = Path(__file__).parent / "cases"
 SCHEMATIC = (CASES / "stability_schematic.spice").read_text()
 EXTRACTED = (CASES / "stability_extracted.spice").read_text()
-PORTS = ["pre", "out", "vref", "phi", "ib", "vdd", "vss"]
 PREAMP_SCHEMATIC = (CASES / "stability_preamp_schematic.spice").read_text()
 PREAMP_EXTRACTED = (CASES / "stability_preamp_extracted.spice").read_text()
-PREAMP_PORTS = ["col", "pre", "vref", "clamp", "clamp_b", "ib", "vdd", "vss"]
 
 
-def probe_core(text, schematic):
-    return probe_cell(text, schematic, INTEGRATOR)
+class Cell(NamedTuple):
+    loop: Loop
+    schematic: str
+    extracted: str
+    ports: list
 
 
-def probe_preamp(text, schematic):
-    return probe_cell(text, schematic, PREAMP)
+CORE = Cell(INTEGRATOR, SCHEMATIC, EXTRACTED, ["pre", "out", "vref", "phi", "ib", "vdd", "vss"])
+PRE = Cell(PREAMP, PREAMP_SCHEMATIC, PREAMP_EXTRACTED, ["col", "pre", "vref", "clamp", "clamp_b", "ib", "vdd", "vss"])
+BOTH = [pytest.param(CORE, id="int_core"), pytest.param(PRE, id="preamp")]
 
 
-def probed(text, schematic=SCHEMATIC, loop=INTEGRATOR):
+def probed(text, schematic, loop):
     cells = subcircuits(probe_cell(text, schematic, loop))
     assert list(cells) == [loop.probed]
     ports, body = cells[loop.probed]
     return ports, {line.split()[0].lower(): line for line in body}
 
 
-def gate_moved(line, loop=INTEGRATOR):
-    return element(line)[1][1] == loop.ota_side
+def moved_gates(body, loop):
+    return sorted(name for name, line in body.items() if name[0] == "x" and element(line)[1][1] == loop.ota_side)
+
+
+def nodes(line):
+    return element(line)[1] if line[0].lower() == "x" else line.split()[1:3]
 
 
 def deck_output(pm_integrator=96, value="72.5"):
@@ -60,62 +68,82 @@ def test_spice_numbers():
         stability_bench.spice_number("wide")
 
 
-def test_schematic_moves_the_ota_input_only():
-    ports, body = probed(SCHEMATIC)
-    assert ports == PORTS + ["vg", "vg_ota"]
-    assert element(body["xota"])[1] == ["vref", "vg_ota", "out", "ib", "vdd", "vss"]
-    assert element(body["xnet"])[1] == ["pre", "out", "vref", "vg", "phi", "vss"]
-    assert "v(xota.tail)={int_tail}" in body[".nodeset"]
-    assert "v(xota.y14)={int_y14}" in body[".nodeset"]
+@pytest.mark.parametrize("cell, ota_nets, network_nets", [
+    (CORE, ["vref", "vg_ota", "out", "ib", "vdd", "vss"], ["pre", "out", "vref", "vg", "phi", "vss"]),
+    (PRE, ["vref", "inn_ota", "pre", "ib", "vdd", "vss"], ["col", "inn", "pre", "clamp", "clamp_b", "vdd", "vss"]),
+], ids=["int_core", "preamp"])
+def test_schematic_moves_the_ota_input_only(cell, ota_nets, network_nets):
+    loop = cell.loop
+    ports, body = probed(cell.schematic, cell.schematic, loop)
+    assert ports == cell.ports + [loop.network_side, loop.ota_side]
+    assert element(body["xota"])[1] == ota_nets
+    assert element(body["xnet"])[1] == network_nets
+    assert f"v(xota.tail)={{{loop.start['tail']}}}" in body[".nodeset"]
+    assert f"v(xota.y14)={{{loop.start['y14']}}}" in body[".nodeset"]
+    assert set(re.findall(r"\{(\w+)\}", body[".nodeset"])) <= set(loop.start.values())
     assert len(body) == 3
 
 
-def test_extracted_moves_every_finger_and_nothing_else():
-    ports, body = probed(EXTRACTED)
-    assert ports == PORTS + ["vg", "vg_ota"]
-    moved = sorted(name for name, line in body.items() if name[0] == "x" and gate_moved(line))
-    assert moved == ["x1", "x3", "x5", "x7"]
-
-    # the reset switch, the C2 plate and the wire capacitances stay on vg
-    assert element(body["x18"])[1] == ["vg", "phi", "out", "vss"]
-    assert element(body["x20"])[1] == ["vg", "out"]
-    assert body["cw0"].split()[1:3] == ["vg", "xota_x2"]
-    assert "v(xota_vcp)={int_vcp}" in body[".nodeset"]
+# The switches, the capacitors and the wiring stay on the network side
+@pytest.mark.parametrize("cell, moved, kept", [
+    (CORE, ["x1", "x3", "x5", "x7"],
+     {"x18": ["vg", "phi", "out", "vss"], "x20": ["vg", "out"], "cw0": ["vg", "xota_x2"]}),
+    (PRE, ["x4", "x5", "x6", "x7"],
+     {"x27": ["inn", "clamp", "pre", "vss"], "x26": ["pre", "inn"], "c0": ["inn", "xota_x2"]}),
+], ids=["int_core", "preamp"])
+def test_extracted_moves_every_finger_and_nothing_else(cell, moved, kept):
+    loop = cell.loop
+    ports, body = probed(cell.extracted, cell.schematic, loop)
+    assert ports == cell.ports + [loop.network_side, loop.ota_side]
+    assert moved_gates(body, loop) == moved
+    for name, nets in kept.items():
+        assert nodes(body[name]) == nets
+    assert f"v(xota_vcp)={{{loop.start['vcp']}}}" in body[".nodeset"]
     assert "xota.vcp" not in body[".nodeset"]
-    original = subcircuits(EXTRACTED)["int_core"][1]
+    original = subcircuits(cell.extracted)[loop.cell][1]
     assert len(body) == len(original) + 1
 
 
-def test_merged_extraction_moves_its_one_device():
-    merged = EXTRACTED
-    for name in ("X3", "X5", "X7"):
-        merged = merged.replace(f"\n{name} xota_", f"\n* {name} xota_")
-    merged = merged.replace("X1 xota_x2 vg xota_tail vss sg13_hv_nmos w=10u l=1u",
-                            "X1 xota_x2 vg xota_tail vss sg13_hv_nmos w=4e-05 ng=4 l=1u")
-    _, body = probed(merged)
-    moved = sorted(name for name, line in body.items() if name[0] == "x" and gate_moved(line))
-    assert moved == ["x1"]
-    assert "ng=4" in body["x1"]
+# One finger takes the merged size of all four, the others are commented out
+@pytest.mark.parametrize("cell, finger, others, width, merged, wrong", [
+    (CORE, "X1 xota_x2 vg xota_tail vss sg13_hv_nmos", ("X3", "X5", "X7"), "w=10u", "w=4e-05 ng=4",
+     ["w=4e-05 ng=2", "w=2e-05 ng=2"]),
+    (PRE, "X4 xota_x2 inn xota_tail vss sg13_hv_nmos", ("X5", "X6", "X7"), "w=8u", "w=32u ng=4",
+     ["w=32u ng=2", "w=16u ng=2"]),
+], ids=["int_core", "preamp"])
+def test_merged_extraction_moves_its_one_device(cell, finger, others, width, merged, wrong):
+    text = cell.extracted
+    for name in others:
+        text = text.replace(f"\n{name} xota_", f"\n* {name} xota_")
+    text = text.replace(f"{finger} {width}", f"{finger} {merged}")
+    _, body = probed(text, cell.schematic, cell.loop)
+    name = finger.split()[0].lower()
+    assert moved_gates(body, cell.loop) == [name]
+    assert merged in body[name]
 
-    with pytest.raises(ProbeError):
-        probe_core(merged.replace("w=4e-05 ng=4", "w=4e-05 ng=2"), SCHEMATIC)
-    with pytest.raises(ProbeError):
-        probe_core(merged.replace("w=4e-05 ng=4", "w=2e-05 ng=2"), SCHEMATIC)
+    for size in wrong:
+        with pytest.raises(ProbeError):
+            probe_cell(text.replace(merged, size), cell.schematic, cell.loop)
 
 
-def test_product_schematic_is_probed_at_the_ota():
-    text = stability_bench.SCHEMATICS["int_core"].read_text()
-    _, body = probed(text, text)
-    assert element(body["xota"])[1][1] == "vg_ota"
-    device = stability_bench.input_device(text, INTEGRATOR)
+@pytest.mark.parametrize("loop", [INTEGRATOR, PREAMP], ids=["int_core", "preamp"])
+def test_product_schematic_is_probed_at_the_ota(loop):
+    text = stability_bench.SCHEMATICS[loop.cell].read_text()
+    _, body = probed(text, text, loop)
+    assert element(body["xota"])[1][1] == loop.ota_side
+    network = [line for line in subcircuits(text)[loop.cell][1] if line.lower().startswith("xnet ")]
+    assert element(body["xnet"])[1] == element(network[0])[1]
+    assert loop.network_side in element(body["xnet"])[1]
+    device = stability_bench.input_device(text, loop)
     assert device["instance"] == "xota"
     assert device["fingers"] >= 1
 
 
-def test_input_device_of_the_small_schematic():
-    device = stability_bench.input_device(SCHEMATIC, INTEGRATOR)
-    assert device == {"instance": "xota", "fingers": 4, "width": pytest.approx(40e-6), "length": pytest.approx(1e-6),
-                      "model": "sg13_hv_nmos"}
+@pytest.mark.parametrize("cell, width, length", [(CORE, 40e-6, 1e-6), (PRE, 32e-6, 2e-6)], ids=["int_core", "preamp"])
+def test_input_device_of_the_small_schematic(cell, width, length):
+    device = stability_bench.input_device(cell.schematic, cell.loop)
+    assert device == {"instance": "xota", "fingers": 4, "width": pytest.approx(width),
+                      "length": pytest.approx(length), "model": "sg13_hv_nmos"}
 
 
 EXTRACTED_GARBLES = {
@@ -139,107 +167,6 @@ SCHEMATIC_GARBLES = {
     "device_on_vg": [("Xnet pre", "XM_extra out vg vss vss sg13_hv_nmos w=1u l=1u\nXnet pre")],
     "no_ota_on_vg": [("Xota vref vg out", "Xota vref vref out")],
 }
-
-
-def garbled(text, replacements):
-    for old, new in replacements:
-        text = text.replace(old, new)
-    return text
-
-
-@pytest.mark.parametrize("garble", sorted(EXTRACTED_GARBLES))
-def test_garbled_extraction_fails(garble):
-    text = garbled(EXTRACTED, EXTRACTED_GARBLES[garble])
-    assert text != EXTRACTED
-    with pytest.raises(ProbeError):
-        probe_core(text, SCHEMATIC)
-
-
-@pytest.mark.parametrize("text", [SCHEMATIC[:SCHEMATIC.index(".subckt integrator_ota")]]
-                         + [garbled(SCHEMATIC, SCHEMATIC_GARBLES[name]) for name in sorted(SCHEMATIC_GARBLES)])
-def test_garbled_schematic_fails(text):
-    assert text != SCHEMATIC
-    with pytest.raises(ProbeError):
-        probe_core(text, SCHEMATIC)
-
-
-def test_reference_schematic_without_input_device_fails():
-    with pytest.raises(ProbeError):
-        probe_core(EXTRACTED, SCHEMATIC.replace("XM2 x2 inn tail", "XM2 x2 inp tail"))
-    with pytest.raises(ProbeError):
-        probe_core(EXTRACTED, SCHEMATIC.replace("integrator_ota", "other_ota"))
-
-
-# Preamp
-
-def test_preamp_schematic_moves_the_ota_input_only():
-    ports, body = probed(PREAMP_SCHEMATIC, PREAMP_SCHEMATIC, PREAMP)
-    assert ports == PREAMP_PORTS + ["inn", "inn_ota"]
-    assert element(body["xota"])[1] == ["vref", "inn_ota", "pre", "ib", "vdd", "vss"]
-    assert element(body["xnet"])[1] == ["col", "inn", "pre", "clamp", "clamp_b", "vdd", "vss"]
-    assert "v(xota.tail)={pre_tail}" in body[".nodeset"]
-    assert "v(xota.y14)={pre_y14}" in body[".nodeset"]
-    assert "int_" not in body[".nodeset"]
-    assert len(body) == 3
-
-
-def test_preamp_extracted_moves_every_finger_and_nothing_else():
-    ports, body = probed(PREAMP_EXTRACTED, PREAMP_SCHEMATIC, PREAMP)
-    assert ports == PREAMP_PORTS + ["inn", "inn_ota"]
-    moved = sorted(name for name, line in body.items() if name[0] == "x" and gate_moved(line, PREAMP))
-    assert moved == ["x4", "x5", "x6", "x7"]
-
-    # the clamp switches, the capacitors and the wiring stay on inn
-    assert element(body["x27"])[1] == ["inn", "clamp", "pre", "vss"]
-    assert element(body["x26"])[1] == ["pre", "inn"]
-    assert body["c0"].split()[1:3] == ["inn", "xota_x2"]
-    assert "v(xota_vcp)={pre_vcp}" in body[".nodeset"]
-    assert "xota.vcp" not in body[".nodeset"]
-    original = subcircuits(PREAMP_EXTRACTED)["preamp"][1]
-    assert len(body) == len(original) + 1
-
-
-def test_preamp_merged_extraction_moves_its_one_device():
-    merged = PREAMP_EXTRACTED
-    for name in ("X5", "X6", "X7"):
-        merged = merged.replace(f"\n{name} xota_", f"\n* {name} xota_")
-    merged = merged.replace("X4 xota_x2 inn xota_tail vss sg13_hv_nmos w=8u",
-                            "X4 xota_x2 inn xota_tail vss sg13_hv_nmos w=32u ng=4")
-    _, body = probed(merged, PREAMP_SCHEMATIC, PREAMP)
-    moved = sorted(name for name, line in body.items() if name[0] == "x" and gate_moved(line, PREAMP))
-    assert moved == ["x4"]
-
-    with pytest.raises(ProbeError):
-        probe_preamp(merged.replace("w=32u ng=4", "w=32u ng=2"), PREAMP_SCHEMATIC)
-    with pytest.raises(ProbeError):
-        probe_preamp(merged.replace("w=32u ng=4", "w=16u ng=2"), PREAMP_SCHEMATIC)
-
-
-def test_product_preamp_is_probed_at_the_ota():
-    text = stability_bench.SCHEMATICS["preamp"].read_text()
-    _, body = probed(text, text, PREAMP)
-    assert element(body["xota"])[1][1] == "inn_ota"
-    assert element(body["xnet"])[1][1] == "inn"
-    device = stability_bench.input_device(text, PREAMP)
-    assert device["instance"] == "xota"
-    assert device["fingers"] >= 1
-
-
-def test_input_device_of_the_small_preamp():
-    device = stability_bench.input_device(PREAMP_SCHEMATIC, PREAMP)
-    assert device == {"instance": "xota", "fingers": 4, "width": pytest.approx(32e-6), "length": pytest.approx(2e-6),
-                      "model": "sg13_hv_nmos"}
-
-
-def test_both_cells_probed_from_one_netlist(tmp_path):
-    netlist = EXTRACTED + PREAMP_EXTRACTED
-    schematics = {"int_core": SCHEMATIC, "preamp": PREAMP_SCHEMATIC}
-    stability_bench.write_inputs(tmp_path, "* tt\n", ["cells.spice"], netlist, schematics)
-    cells = subcircuits((tmp_path / "stability_cells.spice").read_text())
-    assert list(cells) == ["preamp_probed", "int_core_probed"]
-    assert cells["preamp_probed"][0][-2:] == ["inn", "inn_ota"]
-    assert cells["int_core_probed"][0][-2:] == ["vg", "vg_ota"]
-
 
 PREAMP_GARBLES = {
     "no_preamp": [(" preamp ", " preamp_x ")],
@@ -267,29 +194,56 @@ PREAMP_SCHEMATIC_GARBLES = {
 }
 
 
-@pytest.mark.parametrize("garble", sorted(PREAMP_GARBLES))
-def test_garbled_preamp_extraction_fails(garble):
-    text = garbled(PREAMP_EXTRACTED, PREAMP_GARBLES[garble])
-    assert text != PREAMP_EXTRACTED
-    with pytest.raises(ProbeError):
-        probe_preamp(text, PREAMP_SCHEMATIC)
+def garbled(text, replacements):
+    for old, new in replacements:
+        text = text.replace(old, new)
+    return text
 
 
-@pytest.mark.parametrize("garble", sorted(PREAMP_SCHEMATIC_GARBLES))
-def test_garbled_preamp_schematic_fails(garble):
-    text = garbled(PREAMP_SCHEMATIC, PREAMP_SCHEMATIC_GARBLES[garble])
-    assert text != PREAMP_SCHEMATIC
-    with pytest.raises(ProbeError):
-        probe_preamp(text, PREAMP_SCHEMATIC)
+def garbled_cases(cell, text, garbles):
+    """One case a garble of text, named after the cell and the garble."""
+    return [pytest.param(cell, garbled(text, garbles[name]), id=f"{cell.loop.cell}-{name}") for name in sorted(garbles)]
 
 
-def test_preamp_schematic_without_its_ota_fails():
+def no_ota_case(cell):
+    """The schematic cut off before its OTA's subcircuit."""
+    text = cell.schematic[:cell.schematic.index(f".subckt {cell.loop.ota}")]
+    return pytest.param(cell, text, id=f"{cell.loop.cell}-no_ota")
+
+
+@pytest.mark.parametrize("cell, text", garbled_cases(CORE, EXTRACTED, EXTRACTED_GARBLES)
+                         + garbled_cases(PRE, PREAMP_EXTRACTED, PREAMP_GARBLES))
+def test_garbled_extraction_fails(cell, text):
+    assert text != cell.extracted
     with pytest.raises(ProbeError):
-        probe_preamp(PREAMP_SCHEMATIC[:PREAMP_SCHEMATIC.index(".subckt preamp_ota")], PREAMP_SCHEMATIC)
+        probe_cell(text, cell.schematic, cell.loop)
+
+
+@pytest.mark.parametrize("cell, text", [no_ota_case(CORE)] + garbled_cases(CORE, SCHEMATIC, SCHEMATIC_GARBLES)
+                         + [no_ota_case(PRE)] + garbled_cases(PRE, PREAMP_SCHEMATIC, PREAMP_SCHEMATIC_GARBLES))
+def test_garbled_schematic_fails(cell, text):
+    assert text != cell.schematic
     with pytest.raises(ProbeError):
-        probe_preamp(PREAMP_EXTRACTED, PREAMP_SCHEMATIC.replace("XM2 x2 inn tail", "XM2 x2 inp tail"))
-    with pytest.raises(ProbeError):
-        probe_preamp(PREAMP_EXTRACTED, PREAMP_SCHEMATIC.replace("preamp_ota", "other_ota"))
+        probe_cell(text, cell.schematic, cell.loop)
+
+
+@pytest.mark.parametrize("cell", BOTH)
+def test_reference_schematic_without_input_device_fails(cell):
+    for reference in (cell.schematic.replace("XM2 x2 inn tail", "XM2 x2 inp tail"),
+                      cell.schematic.replace(cell.loop.ota, "other_ota")):
+        assert reference != cell.schematic
+        with pytest.raises(ProbeError):
+            probe_cell(cell.extracted, reference, cell.loop)
+
+
+def test_both_cells_probed_from_one_netlist(tmp_path):
+    netlist = EXTRACTED + PREAMP_EXTRACTED
+    schematics = {"int_core": SCHEMATIC, "preamp": PREAMP_SCHEMATIC}
+    stability_bench.write_inputs(tmp_path, "* tt\n", ["cells.spice"], netlist, schematics)
+    cells = subcircuits((tmp_path / "stability_cells.spice").read_text())
+    assert list(cells) == ["preamp_probed", "int_core_probed"]
+    assert cells["preamp_probed"][0][-2:] == ["inn", "inn_ota"]
+    assert cells["int_core_probed"][0][-2:] == ["vg", "vg_ota"]
 
 
 # The deck
