@@ -121,10 +121,10 @@ Cadc_sig vh_sig 0 50f
 .ic v(fd)={vdd-0.5} v(vh_rst)={vref_level} v(vh_sig)={vref_level} v(xint.xnet_c1l)={vref_level} v(xint.xnet_c1r)={vref_level}
 
 .save v(col) v(fd) v(vh_rst) v(vh_sig) v(phi_1) v(phi_1d) v(phi_2) v(phi_2d) v(hold_rst) v(hold_sig)
-* The read decks run at trtol 1, which ngspice sets in any deck with an XSPICE device. This deck has
-* none, so it is set here. At the default of 7 the gain at ss_cold spread over 0.8% with the edge and reltol.
+* trtol 1, not ngspice's 7: with bench edges straight onto the switches, trtol 7 moved the gain by 0.58% at
+* tt and 0.22% at ss_cold when reltol was halved, trtol 1 by 0.05% and 0.13%. The default solver, because
+* with the preamp and the hold extracted KLU took four times as long (178 s against 41 s at tt).
 .options reltol=5e-4 trtol=1
-.options klu
 .tran 20n {tstop}
 
 .control

@@ -40,6 +40,10 @@ Xk fd sel vref ibias vh_rst vh_sig clamp_n_l phi_r_n_l phi_1_l phi_1d_l phi_2_l 
 Cadc_rst vh_rst 0 50f
 Cadc_sig vh_sig 0 50f
 
+* With the preamp and the hold extracted, ngspice's default solver stopped at ss_hot on a time step too small
+* at 0.61 us, while the preamp's cascode bias came up. KLU and a 5 ns maximum step both ran through it with
+* the same waveforms and settling times within 20 ns.
+.options klu
 .tran 20n 30u uic
 
 .control

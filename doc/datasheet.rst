@@ -9,10 +9,10 @@ line is 2 M C1 / C2, that is 2M up to M = 8 and 16 from M = 8 to 128. White nois
 the follower's 1/f noise is filtered by the CMS transfer function. A SystemVerilog sequencer at 1.2 V runs
 the read, and level-shifting phase drivers switch the 3.3 V circuit.
 
-Every MOS device is sg13_hv and every capacitor is cap_cmim. The integrator core (int_core: the integrator
-OTA, C1 and its switches, the C2 bank) is drawn, and every figure below that involves it simulates its
-extraction. The other
-blocks are simulated from their schematics with estimated wire loads. The kit has no pinned photodiode, so the
+Every MOS device is sg13_hv and every capacitor is cap_cmim. The preamplifier, the integrator core
+(int_core: the integrator OTA, C1 and its switches, the C2 bank) and the hold are drawn, and every figure
+below that involves them simulates their extractions. The pixel follower, the column load, the bias
+generator and the phase and code drivers are simulated from their schematics with estimated wire loads. The kit has no pinned photodiode, so the
 photodiode, transfer gate and floating diffusion (FD) are a bench model at 60 uV per electron.
 
 The specification builds the sampling switches as CMOS transmission gates. The channel departs from that
@@ -139,7 +139,7 @@ Electrical characteristics
 The table gives every row of the specification and of the project's own rows, with the lowest, typical
 (tt) and highest figure over the corners that the row runs at. Read noise is referred to the follower gate.
 Figures marked "model" come from the CMS noise model fed by block simulations at the same corner (model
-bench), the others from transistor-level ngspice runs with the extracted int_core, and noise figures from
+bench), the others from transistor-level ngspice runs with the extracted preamp, int_core and hold, and noise figures from
 .noise are estimates. A row marked "open" stands in ``signoff/pending`` with its reason.
 
 .. include:: datasheet_table.rst
@@ -215,3 +215,13 @@ over the output range. The grey band is the 1% that sets the swing.
 
 The int_core layout, 209 by 185 um: the C1 and C2 units in a common-centroid block inside a ring of dummies,
 and the OTA beside it.
+
+.. image:: preamp_layout.png
+
+The preamplifier layout, 131 by 124 um: Cin1, Cf and Cin2 in one row centred on Cf inside a ring of dummies,
+with their top plates on the summing node, the OTA above them and the clamp switch beside the summing node.
+
+.. image:: hold_layout.png
+
+The hold layout, 109 by 105 um: the four 0.5 pF units in a common-centroid block (reset and signal on the
+diagonals) inside a ring of dummies, and the two transmission gates below, drawn as mirror images.

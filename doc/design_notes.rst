@@ -592,6 +592,20 @@ two phases where C1 ties pre to vref. vref is also the OTA's non-inverting input
 source, so the old break at the output counted that second loop and the new one does not; with a stiff
 vref the two agree exactly. The model bench finds the preamp's input devices by their gate nets in the same way.
 
+**Start-up stopped at ss_hot with the extracted blocks.** The first clean-clone run with the preamp and the
+hold extracted (c2b8829) lost its start-up figure at ss_hot: ngspice's default solver stopped with a time
+step too small at 0.61 us, while the preamp's cascode bias came up. KLU and a 5 ns maximum step both ran
+through that instant with the same waveforms, and settling times within 20 ns of each other, so the
+start-up deck now uses KLU. It settles in 1.05 to 1.10 us at the four corners (signoff sim, one corner each).
+
+**KLU made model_gain four times slower.** In the same run model_gain took 61 runs of the reference against
+about 15 before, 23 of them at ff_hot alone. Its transistor read took 178 s at tt with KLU and 41 s with
+the default solver, for 30,825 and 25,123 time points, and the gains agreed within 0.02% (15.877 and
+15.873). The deck now uses the default solver. We also checked its trtol again, now that the reads run at
+7: halving reltol at trtol 7 moved this deck's gain by 0.58% at tt and 0.22% at ss_cold, against 0.05%
+and 0.13% at trtol 1, because here the bench's 2 ns edges drive the switches directly. The deck keeps
+trtol 1.
+
 Noise model
 -----------
 

@@ -57,3 +57,13 @@ def test_garbled_and_absent_inputs_fail(tmp_path):
     empty.write_text('kind = "models"\n')
     with pytest.raises(CrossingError):
         crossings.rows_of(empty)
+
+
+def test_names_the_extracted_cells(tmp_path):
+    config = tmp_path / "crossings.toml"
+    config.write_text('[[cell]]\nname = "preamp"\nextracted = "a.spice"\n\n[[cell]]\nname = "bias_gen"\n\n'
+                      '[[cell]]\nname = "hold"\nextracted = "b.spice"\n')
+    assert crossings.extracted_cells(config) == ["preamp", "hold"]
+    assert crossings.netlists_text(["preamp", "int_core", "hold"]) == \
+        "on the extracted preamp, int_core and hold and the other blocks' schematics"
+    assert crossings.netlists_text([]) == "on every block's schematic"

@@ -32,9 +32,10 @@ idle, arrive active low (`clamp_n_l`, `phi_r_n_l`) and their drivers invert them
 
 ## Results
 
-int_core (the integrator OTA, its switches, C1 and the C2 bank) is drawn, clean in DRC and LVS, and every
-channel figure below simulates its extraction (capacitance only, with the fingers merged, see
-`make extracted`). The other blocks are simulated from their schematics. Simulations are ngspice 45 with the
+The preamp, int_core (the integrator OTA, its switches, C1 and the C2 bank) and the hold are drawn, each
+clean in DRC and LVS in its own configuration, and every channel figure below simulates their extractions
+(capacitance only, with the fingers merged, see `make extracted`). The pixel follower, the column load, the
+bias generator and the drivers are simulated from their schematics. Simulations are ngspice 45 with the
 kit's models. The noise figures are .noise estimates passed through the CMS transfer function and referred to
 the follower gate. Each figure names the bench that made it, and "all corners" means tt, ss_cold, ss_hot and
 ff_hot. The figures come from one clean-clone run of `.ci/run` made as a 2-core machine would make it
@@ -81,9 +82,10 @@ corners from the same run, and `doc/noise_model.rst` the model's noise by device
 estimate.
 
 At the five crossings of `make crossings` (sf at 3.6 V with vddl 1.08 V and -20 C, fs and ff at 3.0 V and
-85 C, tt with the passives at wcs and bcs) the phase gaps, both phase margins, start-up, swing, the M = 16
-gain and hold flatness all held their limits, with int_core extracted (`doc/crossings.rst`, run on
-7df696e). The M = 16 gain there was 15.86 to 15.89, and every read kept the sequencer's schedule.
+85 C, tt with the passives at wcs and bcs) the phase gaps, the preamp's and the hold's own rows, both phase
+margins, start-up, swing, the M = 16 gain and hold flatness all held their limits, with the preamp, int_core
+and the hold extracted (`doc/crossings.rst`, run on the sources of c2b8829). The M = 16 gain there was 15.83
+to 15.92, and every read kept the sequencer's schedule.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending` with their
 reasons and best figures. CI prints that list.
