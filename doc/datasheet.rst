@@ -139,12 +139,12 @@ Electrical characteristics
 The table gives every row of the specification and of the project's own rows, with the lowest, typical
 (tt) and highest figure over the corners that the row runs at. Read noise is referred to the follower gate.
 Figures marked "model" come from the CMS noise model fed by block simulations at the same corner (model
-bench), the others from transistor-level ngspice runs with the extracted preamp, int_core and hold, and noise figures from
-.noise are estimates. A row marked "open" stands in ``signoff/pending`` with its reason.
+bench), the others from transistor-level ngspice runs, and the Source column says which blocks each ran
+extracted ("extracted blocks" are the preamp, int_core and the hold). Noise figures from .noise are estimates. A row marked "open" stands in ``signoff/pending`` with its reason.
 
 .. include:: datasheet_table.rst
 
-The figures come from the clean-clone CI run of commit 7df696e, made on two cores. The offset samples and
+The figures come from the clean-clone CI run of commit a661498, made on two cores. The offset samples and
 the M = 128 read replay the sequencer's schedule from bench sources, and the M = 16 and M = 64 reads run
 the sequencer itself. The model's noise by device group, beside
 the .noise estimate, is in ``doc/noise_model.rst``, and the failures met on the way are in the design notes.
@@ -195,7 +195,7 @@ Curves
 ------
 
 The plots are drawn by ``python3 -m kersamp.datasheet_plots`` (``make datasheet``) from the run folders of the
-clean-clone CI run of commit 7df696e.
+clean-clone CI run of commit a661498.
 
 .. image:: noise_vs_m.png
 

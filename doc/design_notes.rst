@@ -389,6 +389,15 @@ error. The dark output moves by a few uV at the output (-0.124 to -0.121 mV at M
 the pedestal that injection builds up over a frame, the same in both frames: the hold levels at M = 64 and tt
 sit 1.4 mV lower at reltol 1e-3 than at 2.5e-4 (1.2308 V against 1.2322 V), and no row reads them.
 
+With the preamp and the hold extracted, the clean-clone run of a661498 took 356 runs of the reference, 3%
+over the 345 allowed. reltol 2e-3 on the reads gave 15.849 and 15.841 at M = 16 (tt, ss_cold) and 15.878
+and 15.866 at M = 64, against 15.847, 15.841, 15.876 and 15.866 at 1e-3 in that run (``signoff sim``,
+extracted blocks), so halving it moves no gain by more than 0.013%, and the reads took about a quarter less
+time. The reads now run at 2e-3. What moves is again the common part of both frames: the dark output at
+M = 64 and tt went from -0.113 to -0.166 mV at the output (3.8 uV at the gate) and the hold levels by 4.8 mV,
+and neither is a row, because every gain subtracts its dark read. The offset samples cannot follow:
+at 2e-3 samples 1 to 3 moved by 1.7, 7.4 and 2.8 uV at the gate against 1e-3, so they keep 1e-3.
+
 A longer maximum step for the replayed offset samples was tried again (10 ns is needed only with the
 sequencer's d_cosim): at 40 ns, samples 1 to 3 took 14% fewer points and moved by -0.26, -0.46 and -0.99 uV
 at the gate, -1.14 uV for sample 3 against the sequencer bench, and at 20 ns sample 1 stopped with a time

@@ -107,7 +107,7 @@ def draw(spec, out, run_name):
 
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    caption = f"{run_name}, extracted int_core"
+    caption = f"{run_name}, extracted blocks"
 
     model, noise = noise_data(spec)
     against_m(model, "read_noise_m{}_uv", {c: {m: noise[c][f"read_noise_m{m}_uv"] for m in NOISE_M} for c in CORNERS},

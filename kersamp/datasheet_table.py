@@ -8,11 +8,17 @@ from pathlib import Path
 
 GENERATOR = "python3 -m kersamp.datasheet_table"
 CONFIGURATIONS = ("signoff/kersamp.limits.toml", "signoff/kersamp.toml", "signoff/int_core.limits.toml",
-                  "signoff/int_core.toml")
-# where a bench's figures come from; every other bench simulates the channel with int_core extracted
+                  "signoff/int_core.toml", "signoff/preamp.toml", "signoff/hold.toml")
+# where a bench's figures come from; every other bench simulates the channel with the preamp, int_core and
+# the hold extracted
 SOURCES = {
-    "model": "model (block simulations, extracted core)",
-    "model_gain": "model against a read of the extracted core",
+    "model": "model (block simulations, extracted blocks)",
+    "model_gain": "model against a read of the extracted blocks",
+    "noise": "extracted preamp and core",
+    "swing": "extracted core",
+    "int_core_step": "extracted core alone",
+    "preamp_step": "extracted preamp alone",
+    "hold_match": "extracted hold alone",
     "phase_driver": "schematic",
     "logic": "RTL in Icarus",
     "flow": "routed netlist",
@@ -67,7 +73,7 @@ def limit_text(row):
 
 
 def source(row):
-    return SOURCES.get(row["figure"].split(".")[0], "extracted core")
+    return SOURCES.get(row["figure"].split(".")[0], "extracted blocks")
 
 
 def number(value):
@@ -123,7 +129,8 @@ def pending_rows(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", nargs="+", default=["build/signoff/kersamp", "build/signoff/int_core"],
+    parser.add_argument("--run", nargs="+", default=["build/signoff/kersamp", "build/signoff/int_core",
+                                                     "build/signoff/preamp", "build/signoff/hold"],
                         help="output folders of the signoff runs")
     parser.add_argument("--name", required=True, help="the run, as the table names it")
     parser.add_argument("--out", help="reStructuredText file to write; printed when absent")

@@ -49,7 +49,7 @@ def test_min_typical_max_and_sources(tmp_path):
     gain = row_of(text, "cms_gain_m64")
     assert gain[1:4] == ["15.85", "15.91", "15.93"]
     assert gain[5] == "at least 15.68 and at most 16.32"
-    assert gain[6] == "extracted core" and gain[7] == "met"
+    assert gain[6] == "extracted blocks" and gain[7] == "met"
     ratio = row_of(text, "noise_ratio_m4_m64")
     assert ratio[1:4] == ["1.92", "1.99", "1.99"]
     assert ratio[6].startswith("model") and ratio[7] == "unmet, open"

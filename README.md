@@ -38,44 +38,53 @@ clean in DRC and LVS in its own configuration, and every channel figure below si
 bias generator and the drivers are simulated from their schematics. Simulations are ngspice 45 with the
 kit's models. The noise figures are .noise estimates passed through the CMS transfer function and referred to
 the follower gate. Each figure names the bench that made it, and "all corners" means tt, ss_cold, ss_hot and
-ff_hot. The figures come from one clean-clone run of `.ci/run` made as a 2-core machine would make it
-(commit 7df696e, `taskset -c 0,1`, 40 minutes). `make check` renews the whole table in `build/signoff/kersamp/spec/table.md` and
-`build/signoff/int_core/spec/table.md`.
+ff_hot. "Extracted blocks" means the preamp, int_core and the hold. The figures come from one clean-clone run
+of `.ci/run` made as a 2-core machine would make it (commit a661498, `taskset -c 0,1`, 40 minutes). `make
+check` renews the whole table in `build/signoff/NAME/spec/table.md` for the channel and each drawn block.
 
 | Figure | Limit | Result | Run, source |
 |---|---|---|---|
-| CMS gain at M = 64, typical corner (read_typical) | 15.68 to 16.32 | 15.83 | read_m64 at tt, extracted core |
-| CMS gain at M = 64, every corner | 15.68 to 16.32 | 15.83 to 16.05 | read_m64 at all corners, extracted core |
-| CMS gain at M = 16, every corner | 15.68 to 16.32 | 15.82 to 15.97 | read_m16 at all corners, extracted core |
-| Packet read at M = 64, tt | 20 electrons | 19.98 electrons | read_m64 at tt, extracted core |
-| Read noise at M = 64, worst corner | at most 90 uVrms | 82.4 (ss_hot); 68.4 at ss_cold | noise at all corners, extracted core, .noise estimate |
-| Read noise at M = 4 over M = 64 | at least 2.0 | 1.921 (ss_cold) to 2.067 (ff_hot), 1.989 at tt: not met at three corners, out of reach after three recorded attempts | model at all corners, extracted core; the .noise estimate gives 1.839 to 1.959 |
-| Read noise at M = 128 (stretch) | at most 70 uVrms | 65.3 to 78.6 | noise at all corners, extracted core, .noise estimate |
+| CMS gain at M = 64, typical corner (read_typical) | 15.68 to 16.32 | 15.88 | read_m64 at tt, extracted blocks |
+| CMS gain at M = 64, every corner | 15.68 to 16.32 | 15.82 to 15.88 | read_m64 at all corners, extracted blocks |
+| CMS gain at M = 16, every corner | 15.68 to 16.32 | 15.79 to 15.85 | read_m16 at all corners, extracted blocks |
+| Packet read at M = 64, tt | 20 electrons | 19.98 electrons | read_m64 at tt, extracted blocks |
+| Read noise at M = 64, worst corner | at most 90 uVrms | 82.5 (ss_hot); 68.5 at ss_cold | noise at all corners, extracted preamp and core, .noise estimate |
+| Read noise at M = 4 over M = 64 | at least 2.0 | 1.920 (ss_cold) to 2.065 (ff_hot), 1.988 at tt: not met at three corners, out of reach after three recorded attempts | model at all corners, extracted preamp and core; the .noise estimate gives 1.839 to 1.958 |
+| Read noise at M = 128 (stretch) | at most 70 uVrms | 65.3 to 78.7 | noise at all corners, extracted preamp and core, .noise estimate |
 | Integrator swing at ss_cold | at least 1.0 V | 2.09 V | swing at ss_cold, extracted core |
-| Phase margin, preamp | at least 60 deg | 82.9 deg | stability at all corners, schematic preamp |
-| Phase margin, integrator, every code | at least 60 deg | 72.5 deg | stability at all corners, extracted core |
-| Start-up to 1% | at most 20 us | 1.09 us | startup at all corners, extracted core |
-| Residual offset at M = 64, mean and 3 sigma | within 0.5 mV | -0.0104 mV mean, 3 sigma bounds -0.0151 and -0.0058 mV | offset, 20 mismatch samples at tt, phases replayed, extracted core |
-| Channel power at tt, 3.3 V | at most 0.6 mW | 0.285 mW | read_m64 at tt, extracted core |
-| Model against transistors, CMS gain at M = 64 | within 1% | +0.06% to +0.56% | model_gain at all corners, extracted core |
-| Read noise at M = 64 from the model (own row) | at most 90 uVrms | 69.1 to 83.4 uVrms | model at all corners, extracted core |
-| Full M = 128 read (stretch) | at most 140 us | 133.5 us | read_m128 at tt, phases replayed, extracted core |
-| Hold flatness across phi_R (own row) | at most 160 uV | 0.74 uV or less | read_m64 at all corners, extracted core |
-| FD movement in an M = 128 read (own row) | at most 0.01% | 1.385% (not met, numerical, out of reach after three tolerance runs); 0.23% to 0.89% in the M = 16 and M = 64 reads | read_m128 at tt, phases replayed, extracted core |
+| Phase margin, preamp | at least 60 deg | 82.9 deg | stability at all corners, extracted blocks |
+| Phase margin, integrator, every code | at least 60 deg | 72.3 deg | stability at all corners, extracted blocks |
+| Start-up to 1% | at most 20 us | 1.10 us | startup at all corners, extracted blocks |
+| Residual offset at M = 64, mean and 3 sigma | within 0.5 mV | -0.0104 mV mean, 3 sigma bounds -0.0195 and -0.0013 mV | offset, 20 mismatch samples at tt, phases replayed, extracted blocks |
+| Channel power at tt, 3.3 V | at most 0.6 mW | 0.285 mW | read_m64 at tt, extracted blocks |
+| Model against transistors, CMS gain at M = 64 | within 1% | +0.39% to +0.70% | model_gain at all corners, extracted blocks |
+| Read noise at M = 64 from the model (own row) | at most 90 uVrms | 69.2 to 83.4 uVrms | model at all corners, extracted preamp and core |
+| Full M = 128 read (stretch) | at most 140 us | 133.5 us | read_m128 at tt, phases replayed, extracted blocks |
+| Hold flatness across phi_R (own row) | at most 160 uV | 31.4 uV or less | read_m64 at all corners, extracted blocks |
+| FD movement in an M = 128 read (own row) | at most 0.01% | 1.220% (not met, numerical, out of reach after three tolerance runs); 0.17% to 0.81% in the M = 16 and M = 64 reads | read_m128 at tt, phases replayed, extracted blocks |
 | Phase gap, fall to next rise (own row) | at least 15 ns | 29.8 ns | phase_driver at all corners, schematic |
 | phi to phi_d fall (own row) | at least 5 ns | 14.6 ns | phase_driver at all corners, schematic |
-| C2 step against C1 / C2, codes 0 to 15 (own row) | within 2% | -0.29% to +0.28% | c2_steps at all corners, extracted core |
-| int_core alone, step against C1 / C2 at codes 0 and 15 (own row) | within 2% | -0.43% to +0.16% | int_core_step at all corners, extracted core |
+| C2 step against C1 / C2, codes 0 to 15 (own row) | within 2% | -0.28% to +0.28% | c2_steps at all corners, extracted blocks |
+| int_core alone, step against C1 / C2 at codes 0 and 15 (own row) | within 2% | -0.43% to +0.17% | int_core_step at all corners, extracted core |
+| Preamp alone, closed-loop gain against 2 (own row) | within 1% | -0.18% to -0.14% | preamp_step at all corners, extracted preamp |
+| Hold alone, vh_sig - vh_rst error at the gate (own row) | within 37 uV | -0.90 to +1.33 uV | hold_match at all corners, extracted hold |
 | int_core DRC and LVS | clean, match | clean, match; 209 by 185 um (38,725 um2) | signoff/int_core.toml |
+| Preamp DRC and LVS | clean, match | clean, match; 131 by 124 um (16,217 um2) | signoff/preamp.toml |
+| Hold DRC and LVS | clean, match | clean, match; 109 by 105 um (11,520 um2) | signoff/hold.toml |
 | Sequencer bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | logic, Icarus |
 | Sequencer setup and hold slack, 5% derate | at least 0 | 11.27 ns and 0.187 ns | flow, OpenROAD at slow and fast corners |
 | Routed sequencer violations | 0 | 0 | flow |
 | Sequencer outputs not straight from a flip-flop (own row) | 0 | 0 of 16 | flow, routed netlist |
 
+With the preamp and the hold extracted, the gains fell by about 0.2% (read_m64 at tt 15.906 with their
+schematics, 15.876 extracted), and the hold flatness rose from under 1 uV to 17 to 31 uV, because out now
+couples to the held nodes through the drawn hold (0.5 fF) when phi_R pulls it back to vref.
+
 The planted faults are all caught in that run: the integrator OTA without its output capacitor, drawn and
 in the schematic (pm_integrator), the follower drawn a tenth as wide, which lifts the model's M = 64 noise
-to 166 to 195 uV over the corners (model_noise_m64), the hold strobe held for a whole slot in the sequencer (logic_bench), and
-a C2 unit of the 8-unit group wired to the 4-unit group's plates in the layout (LVS of int_core).
+(model_noise_m64), the hold strobe held for a whole slot in the sequencer (logic_bench), a C2 unit of the
+8-unit group wired to the 4-unit group's plates in the layout (LVS of int_core), one Cin unit's bottom plate
+drawn on vss (LVS of the preamp), and both hold gates drawn on the wrong strobe lines (LVS of the hold).
 
 The datasheet (`doc/datasheet.rst`) gives every row with its lowest, typical and highest figure over the
 corners from the same run, and `doc/noise_model.rst` the model's noise by device group beside the .noise
@@ -98,7 +107,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
   int_core and hold), and runs one M = 64
   read at the typical corner: a warm-up read at M = 1, a dark read, then a 20-electron packet. It prints the
   packet in electrons (`packet_e`), the CMS gain from the column line (`cms_gain`) and the other figures of
-  the read. The read took 335 CPU s at tt in the CI run of 7df696e, and about 2.7 times that on the
+  the read. The read took 196 CPU s at tt in the CI run of a661498, and about 2.7 times that on the
   slowest machine seen.
 - `make check` runs what CI runs: it draws and extracts the preamp, int_core and the hold (`make layout
   extracted`), runs the unit tests, then `signoff run` on `signoff/int_core.toml`, `signoff/preamp.toml` and
