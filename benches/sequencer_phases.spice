@@ -40,10 +40,10 @@ Aseq [clk_d rst_n_d start_d l2_d l1_d l0_d]
 * output is 10 ns late, all by the same amount, and the schedule is the sequencer's.
 .model sequencer d_cosim(simulation="$ROOT/build/cosim/sequencer_cosim.so" delay={tmax} irreversible=1)
 * ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device, and xtrtol gives the 7 back. With
-* every slot at 32 clocks, trtol 7 agreed with trtol 1 at reltol 2.5e-4 within 0.01%, where trtol 1 at 5e-4
-* was 0.45% off at M = 64 and tt, and at trtol 7 each halving of reltol from 2e-3 down to 2.5e-4 moved
-* the M = 16 and M = 64 gains at tt and ss_cold by 0.02% at most (design notes, Truncation tolerance of the reads).
-.options xtrtol=7 reltol=2e-3
+* every slot at 32 clocks, trtol 7 at reltol 1e-3 gives the M = 16 and M = 64 gains at tt and ss_cold
+* within 0.01% of trtol 1 at reltol 2.5e-4, where trtol 1 at 5e-4 was 0.45% off at M = 64 and tt. At 2e-3
+* the M = 64 read at ff_hot fell apart (design notes, Truncation tolerance of the reads).
+.options xtrtol=7 reltol=1e-3
 * clamp_n and phi_r_n are active low, so the zeros that d_cosim puts out before its model's first
 * evaluation, which the operating point sees, are the idle state.
 Aout [row_rst_d row_tx_d clamp_n_d phi_r_n_d phi_1_d phi_1d_d phi_2_d phi_2d_d hold_rst_d hold_sig_d c2_3_d c2_2_d c2_1_d c2_0_d]

@@ -390,13 +390,57 @@ the pedestal that injection builds up over a frame, the same in both frames: the
 sit 1.4 mV lower at reltol 1e-3 than at 2.5e-4 (1.2308 V against 1.2322 V), and no row reads them.
 
 With the preamp and the hold extracted, the clean-clone run of a661498 took 356 runs of the reference, 3%
-over the 345 allowed. reltol 2e-3 on the reads gave 15.849 and 15.841 at M = 16 (tt, ss_cold) and 15.878
-and 15.866 at M = 64, against 15.847, 15.841, 15.876 and 15.866 at 1e-3 in that run (``signoff sim``,
-extracted blocks), so halving it moves no gain by more than 0.013%, and the reads took about a quarter less
-time. The reads now run at 2e-3. What moves is again the common part of both frames: the dark output at
-M = 64 and tt went from -0.113 to -0.166 mV at the output (3.8 uV at the gate) and the hold levels by 4.8 mV,
-and neither is a row, because every gain subtracts its dark read. The offset samples cannot follow:
-at 2e-3 samples 1 to 3 moved by 1.7, 7.4 and 2.8 uV at the gate against 1e-3, so they keep 1e-3.
+over the 345 allowed, so we tried reltol 2e-3 on the reads. At tt and ss_cold it gave 15.849 and 15.841
+at M = 16 and 15.878 and 15.866 at M = 64, against 15.847, 15.841, 15.876 and 15.866 at 1e-3 in that run
+(``signoff sim``, extracted blocks), which the plan's rule for a solver setting accepts, and about a
+quarter less time. The clean-clone run with it (8cbf1a9) then read a gain of 8.30 at M = 64 and ff_hot,
+with every slot on the sequencer's schedule: the dark read came out at +2.95 mV and the packet read at
+11.50 mV, where 1e-3 gives a dark read of -0.57 mV and a gain of 15.875 there. The errors that the common part of the frames
+collects (the hold levels moved by 4.8 mV at tt already) no longer cancelled. The reads went back to 1e-3,
+which every corner of the run of a661498 read within 0.4% of each other (15.82 to 15.88 at M = 64). A
+setting for the reads is now tried at all four corners, not at tt and ss_cold alone.
+
+With the preamp and the hold extracted, the offset samples no longer hold the 1 uV rule at reltol 1e-3.
+Samples 1 to 3 at tt, in uV at the gate (``signoff sim``, extracted blocks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - Sample 1
+     - Sample 2
+     - Sample 3
+     - Mean
+     - CPU s a sample
+   * - 2.5e-4
+     - -14.14
+     - -8.44
+     - -9.78
+     - -10.79
+     - 143 to 148
+   * - 5e-4
+     - -14.88
+     - -8.15
+     - -11.81
+     - -11.61
+     - 121 to 131
+   * - 1e-3 (the bench)
+     - -15.13
+     - -3.69
+     - -10.38
+     - -9.73
+     - 105 to 123 (CI run of a661498)
+   * - 2e-3
+     - -16.86
+     - -11.07
+     - -13.13
+     - -13.69
+     - 89 to 95
+
+No step moves every sample by less than 1 uV: 5e-4 is within 2.0 uV of 2.5e-4 and 1e-3 within 4.8 uV, with
+the mean 0.8 and 1.1 uV away. A few uV at the gate is the floor of this read, about 1% of the row's
+0.5 mV. The bench keeps 1e-3, because 5e-4 would add about a third to the offset samples, half of the
+check, and the item stands open in ``signoff/pending`` (offset_tolerance).
 
 A longer maximum step for the replayed offset samples was tried again (10 ns is needed only with the
 sequencer's d_cosim): at 40 ns, samples 1 to 3 took 14% fewer points and moved by -0.26, -0.46 and -0.99 uV
