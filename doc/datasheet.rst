@@ -144,7 +144,7 @@ extracted ("extracted blocks" are the preamp, int_core and the hold). Noise figu
 
 .. include:: datasheet_table.rst
 
-The figures come from the clean-clone CI run of commit a661498, made on two cores. The offset samples and
+The figures come from the clean-clone CI run of commit 290f517, made on two cores. The offset samples and
 the M = 128 read replay the sequencer's schedule from bench sources, and the M = 16 and M = 64 reads run
 the sequencer itself. The model's noise by device group, beside
 the .noise estimate, is in ``doc/noise_model.rst``, and the failures met on the way are in the design notes.
@@ -195,7 +195,7 @@ Curves
 ------
 
 The plots are drawn by ``python3 -m kersamp.datasheet_plots`` (``make datasheet``) from the run folders of the
-clean-clone CI run of commit a661498.
+clean-clone CI run of commit 290f517.
 
 .. image:: noise_vs_m.png
 

@@ -605,7 +605,9 @@ top plates on inn. The OTA sits above the array: the input pair and the NMOS cas
 ABBA, and the PMOS mirror and cascodes share one ABBA grid. The clamp switch sits next to the inn bus with
 its gate lines running away from it. The cell is 131 by 124 um (16,217 um2). The extraction puts 38.8 fF
 on inn (29.4 fF of it to vss) and 36.4 fF on pre, against the 10 fF and 20 fF the schematic had assumed
-inside the cell.
+inside the cell. On the extracted preamp the stability bench reads a worst phase margin of 82.9 degrees
+(ff_hot) and 83.6 degrees at tt, over the four feedback phases (clean-clone CI run of 290f517), where the
+schematic preamp gave 82.9 degrees at worst (CI run of 7df696e).
 
 In the hold, the four units form a 2 by 2 block, reset and signal on the diagonals, inside a ring of 12
 dummies, with their bottom plates on one vss mesh. The signal gate is a mirror image of the reset gate,

@@ -251,9 +251,11 @@ A later review read the built channel, its read waveforms and the CPU tables of 
        with no XSPICE device, c2_steps reads one sample before and one after each packet, and read_m128
        replays the schedule too. Budgets are counted in runs of int_core_step at tt, the machine's speed
        reference, 345 for the whole check.
-     - The CPU table (``doc/cpu_time.rst``) of the 2-core clean-clone run of 7df696e, with each bench's
-       budget and each run's share of the total: 40 minutes and 407 runs of the reference, 59% of the check
-       before, against the 50% asked, so the item stays open in ``signoff/pending`` (ci_time).
+     - The CPU table (``doc/cpu_time.rst``) of the 2-core clean-clone run of 290f517, with each bench's
+       budget and each run's share of the total: 39 minutes and 338 runs of the reference, where the check
+       before took about 690, with the reads at trtol 7 and the preamp and the hold extracted. The same check
+       took 356 runs in another run, and 54% of the check's earlier CPU minutes, so the item stays open in
+       ``signoff/pending`` (ci_time).
        ``tests/test_replay.py`` holds the replay to the sequencer's own trace, edge for edge.
    * - R16
      - The specification builds the sampling switches as transmission gates, and the channel uses lone NMOS

@@ -39,7 +39,7 @@ bias generator and the drivers are simulated from their schematics. Simulations 
 kit's models. The noise figures are .noise estimates passed through the CMS transfer function and referred to
 the follower gate. Each figure names the bench that made it, and "all corners" means tt, ss_cold, ss_hot and
 ff_hot. "Extracted blocks" means the preamp, int_core and the hold. The figures come from one clean-clone run
-of `.ci/run` made as a 2-core machine would make it (commit a661498, `taskset -c 0,1`, 40 minutes). `make
+of `.ci/run` made as a 2-core machine would make it (commit 290f517, `taskset -c 0,1`, 39 minutes). `make
 check` renews the whole table in `build/signoff/NAME/spec/table.md` for the channel and each drawn block.
 
 | Figure | Limit | Result | Run, source |
@@ -107,7 +107,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
   int_core and hold), and runs one M = 64
   read at the typical corner: a warm-up read at M = 1, a dark read, then a 20-electron packet. It prints the
   packet in electrons (`packet_e`), the CMS gain from the column line (`cms_gain`) and the other figures of
-  the read. The read took 196 CPU s at tt in the CI run of a661498, and about 2.7 times that on the
+  the read. The read took 199 CPU s at tt in the CI run of 290f517, and about 2.7 times that on the
   slowest machine seen.
 - `make check` runs what CI runs: it draws and extracts the preamp, int_core and the hold (`make layout
   extracted`), runs the unit tests, then `signoff run` on `signoff/int_core.toml`, `signoff/preamp.toml` and
